@@ -1,0 +1,29 @@
+# Dilvox: sign-off, benches and tests
+SIGNOFF_CONFIG := signoff/dilvox.toml
+CORNER ?= tt
+BENCHES := ac_eeg ac_ecg noise stability offset zin supply startup chopped servo_hold
+PYTHON ?= python3
+
+.PHONY: all setup test signoff $(BENCHES) cases
+
+all: signoff
+
+# Python and the system tools that the tests and the faults need
+setup:
+	command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --no-cache-dir pytest
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; only a last line of SIGNOFF PASS is signed off
+signoff: setup
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	cat signoff/pending
+
+# one bench at one corner while designing: make noise CORNER=ss_cold
+$(BENCHES):
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py

@@ -1,0 +1,22 @@
+* Frequency response in both frozen phases: clk high, then clk low
+.include dut.inc
+.include frozen.inc
+Vsig sigp cm dc 0 ac 1
+
+.control
+foreach level 1 0
+  if $level = 0
+    alter vclk dc = 0
+  end
+  op
+  echo frozen phase with clk = $level
+  .include gates.inc
+
+  ac dec 20 5m 10k
+  let gain = db(v(outp) - v(outn))
+  meas ac gain_db find gain at = 10
+  let threshold = gain_db - 3
+  meas ac hp_hz when gain = $&threshold rise = 1
+  meas ac lp_hz when gain = $&threshold fall = last
+end
+.endc

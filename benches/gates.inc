@@ -1,0 +1,12 @@
+* worst switch gate against its rail, printed as gate_rail_mv
+let supply = v(vdd)
+let worst = 0
+foreach net ph1 ph1b ph2 ph2b rsti rstib rng rngb
+  let level_now = v(xdut.$net)
+  let distance = (supply - abs(2 * level_now - supply)) / 2
+  if distance > worst
+    let worst = distance
+  end
+end
+let gate_rail_mv = worst * 1000
+print gate_rail_mv

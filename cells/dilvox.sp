@@ -1,0 +1,42 @@
+* Dilvox top level
+.subckt dilvox vdd vss inp inn outp outn clk rst range ibias
+
+* control and bias
+Xctrl clk rst range ph1 ph1b ph2 ph2b rsti rstib rng rngb vdd vss dilvox_ctrl
+Xbias ibias vocm vcmi in_ota1 in_ota2 ip_ota1 ip_ota2 ip_cmfb1 ip_cmfb2 ip_int in_srv ip_srv vdd vss bias
+
+* input modulator and capacitor network
+Xmod inp inn vgp vgn outp outn vsp vsn vap van vcmi ph1 ph1b ph2 ph2b vdd vss modulator
+
+* first stage and its common mode
+Xota vgp vgn vap van xp xn cmc1 in_ota1 in_ota2 ip_ota1 ip_ota2 vdd vss ota
+Xcmfb1 xp xn vocm cmc1 ip_cmfb1 vdd vss cmfb
+
+* output demodulator and Miller integrator
+Xchout xp xn yp yn ph1 ph1b ph2 ph2b vdd vss chopper
+Xint yp yn outp outn cmc2 rsti rstib rng rngb ip_int vdd vss integrator
+Xcmfb2 outp outn vocm cmc2 ip_cmfb2 vdd vss cmfb
+
+* DC servo
+Xservo outp outn vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss servo
+
+* wire loads between blocks
+* The phase nets run to all four choppers, about 300 um each.
+Cw_ph1 ph1 vss 30f
+Cw_ph1b ph1b vss 30f
+Cw_ph2 ph2 vss 30f
+Cw_ph2b ph2b vss 30f
+Cw_rsti rsti vss 20f
+Cw_rstib rstib vss 20f
+Cw_rng rng vss 15f
+Cw_rngb rngb vss 15f
+Cw_outp outp vss 40f
+Cw_outn outn vss 40f
+Cw_xp xp vss 15f
+Cw_xn xn vss 15f
+Cw_yp yp vss 15f
+Cw_yn yn vss 15f
+Cw_vsp vsp vss 20f
+Cw_vsn vsn vss 20f
+Cw_vocm vocm vss 20f
+.ends dilvox

@@ -1,0 +1,70 @@
+# Dilvox
+
+Dilvox is a chopper-stabilised, capacitively coupled biopotential amplifier for SKY130, sold as
+product IP for ECG and EEG patch chips. One channel amplifies the differential electrode signal
+by 40 dB over 0.5 to 100 Hz (EEG) or 0.05 to 150 Hz (ECG), selected by a static pin, with an
+input-referred noise target of 0.8 uVrms over the EEG band at 1.62 to 1.98 V and 0 to 70 C. It
+drives a converter's 2 pF sampling capacitors directly.
+
+```
+          CHin     Cin (100 u)                     CHout
+ inp --+--[X]--+----||----+ vgp --[ OTA  main pair ]--[X]--[ Miller integrator ]--+-- outp
+ inn --+--[X]--+----||----+ vgn --[      aux pair  ]--[X]--[ Cm switched by range]--+-- outn
+                          |           ^    CMFB 1              ^    CMFB 2          |
+                          |           |                        +---- reset ---------+
+                          +--||-- Cfb (1 u) --[X] CHfb <---------------------------+
+                          +--||-- Chp (1 u) --[X] CHhp <-- vs [ Gm-C servo ] <-----+
+ clk, rst, range --> [ dilvox_ctrl: non-overlapping phases, reset release, range ] --> switches
+ ibias 250 nA   --> [ bias: mirrors, vdd/2 and input common-mode references ]     --> blocks
+```
+
+The electrode signal is chopped at 10 kHz ahead of the input capacitors, amplified by a
+folded-cascode OTA with a large pfet pair in weak inversion, demodulated into a Miller
+integrator and chopped back onto the feedback capacitors, so the gain is Cin/Cfb = 100 and the
+OTA's offset and flicker noise sit at 10 kHz, where the integrator removes them. A Gm-C servo
+integrates the output and feeds it back through a chopped capacitor and a small auxiliary pair,
+which sets the high-pass corner.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | analog in | electrode inputs, each through 10 kohm on the bench, common mode at vdd/2 |
+| outp, outn | analog out | differential output, common mode at vdd/2, 2 pF load each |
+| clk | digital in | 10 kHz chopper clock, 50% duty |
+| rst | digital in | power-on reset, active high; the circuit releases it on a clk edge |
+| range | digital in | 0 selects EEG, 1 selects ECG (static) |
+| ibias | analog in | 250 nA sunk by the IP from a source tied to vdd |
+
+The converter that samples outp and outn must average two samples taken half a chopper period
+apart. The chopped OTA offset leaves a triangle at 10 kHz on the output, and such a pair
+cancels it (see doc/design_review.rst, finding 11).
+
+## Getting started
+
+The project needs the sign-off command `signoff` on the PATH (the project's sign-off, which
+runs every bench at every corner and judges its figures), ngspice 45, Python 3 and the SKY130
+PDK under `$PDK_ROOT`. On a fresh machine two commands do everything, set-up included:
+
+    make test       # installs pytest and patch where missing, runs the tests of the measurement code
+    make signoff    # runs signoff on every configuration in signoff/, then prints the open items
+
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is an open item of `signoff/pending`, which CI prints. While designing, one bench runs at
+one corner with `make BENCH CORNER=tt` (for example `make noise CORNER=ss_cold`).
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit for each block, and the top level `dilvox` |
+| benches/ | ngspice benches, one for each figure prefix of the limits |
+| dilvox/ | Python measurement code: the noise estimate and the NEF |
+| signoff/ | the sign-off configuration, the locked limits copy and the open items |
+| tests/ | tests of the measurement code, their cases and the planted faults |
+| doc/ | the design review, block notes and the notes on design failures |
