@@ -5,9 +5,8 @@ Vsig sigp cm dc 0 ac 1
 
 .control
 foreach level 1 0
-  if $level = 0
-    alter vclk dc = 0
-  end
+  alterparam clock_high = $level
+  reset
   op
   echo frozen phase with clk = $level
   .include gates.inc

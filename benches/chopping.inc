@@ -6,3 +6,8 @@ Ibias vdd ibias {ibias}
 Vclk clk_src 0 pulse(0 {vdd} {t_release} {edge} {edge} {period / 2 - edge} {period})
 Vrst rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
 Vrange range 0 {range_level}
+
+* The first-stage common-mode loop has a second, false solution with the cmfb tails below
+* ground, so the power-on .op is pointed at the real one.
+.nodeset v(xdut.xp)={vdd / 2} v(xdut.xn)={vdd / 2}
++ v(xdut.xcmfb1.tail_p)=0.4 v(xdut.xcmfb1.tail_n)=0.4 v(xdut.xcmfb2.tail_p)=0.4 v(xdut.xcmfb2.tail_n)=0.4

@@ -1,11 +1,14 @@
 * Frozen-chopper set-up: clk held, rst low, the reset synchroniser released
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
-* The pulse is flat and only serves a chopped run that alters it.
-Vclk clk_src 0 dc {vdd} pulse({vdd} {vdd} 0 1u 1u 1 2)
+* The other frozen phase is reached with alterparam clock_high=0 and reset, which also
+* moves the starting point. The pulse is flat and only serves a chopped run that alters it.
+Vclk clk_src 0 dc {vdd * clock_high} pulse({vdd} {vdd} 0 1u 1u 1 2)
 Vrst rst 0 0
+.param clock_high=1
 Vrange range 0 {range_level}
 
-* Both flops of the synchroniser are bistable with the clock held, so the .op is pointed at the
-* released state.
-.nodeset v(xdut.xctrl.sync1)=0 v(xdut.xctrl.sync2)=0
+* With the clock held the reset synchroniser is bistable, and ngspice keeps .nodeset only
+* when its first Newton pass converges. released.inc gives that pass a whole starting point
+* in the released state.
+.include released.inc

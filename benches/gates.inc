@@ -10,3 +10,7 @@ foreach net ph1 ph1b ph2 ph2b rsti rstib rng rngb
 end
 let gate_rail_mv = worst * 1000
 print gate_rail_mv
+if v(xdut.rsti) > supply / 2
+  echo Error: the reset synchroniser is not in its released state
+  quit
+end

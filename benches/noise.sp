@@ -15,7 +15,8 @@ setplot noise1
 write noise_ph1.raw all
 
 * clk low
-alter vclk dc = 0
+alterparam clock_high = 0
+reset
 op
 .include gates.inc
 set supply_level = $&supply

@@ -49,9 +49,10 @@ let supply = v(vdd)
 set supply_level = $&supply
 
 foreach range_level 0 $supply_level
-  alter vrange dc = $range_level
-  foreach clock_level $supply_level 0
-    alter vclk dc = $clock_level
+  foreach clock_level 1 0
+    alterparam clock_high = $clock_level
+    reset
+    alter vrange dc = $range_level
     op
     echo frozen phase with clk = $clock_level and range = $range_level
     .include gates.inc

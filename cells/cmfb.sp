@@ -2,6 +2,7 @@
 .subckt cmfb inp inn ref ctrl ip vdd vss
 
 * tail bias, 100 nA in, 50 nA per tail
+* m=2 rather than w=4 keeps the tails on the diode at ss and ff (the kit threshold shift depends on w).
 Xbias ip ip vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 Xtail_p tail_p ip vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtail_n tail_n ip vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,7 +13,7 @@ Xsp vdd inp sp_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 Xrp ctrl ref rp_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsn vdd inn sn_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xrn ctrl ref rn_s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* source degeneration, about 0.1 V drop at balance
+* source degeneration, about 0.15 V drop at balance
 Xrsp_0 sp_s rsp_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=400
 Xrsp_1 rsp_1 tail_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=400
 Xrrp_0 rp_s rrp_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=400

@@ -1,29 +1,28 @@
 * Miller integrator, second stage
 .subckt integrator xp xn outp outn cmc rsti rstib rng rngb ip_int vdd vss
 
-* bias diodes
+* bias diode
 Xbias_n ip_int ip_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_m pbias ip_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * tail, 10 x ip_int = 1 uA
 Xtail tail ip_int vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * input pair
-* Moderate inversion keeps Vgs near 0.6 V, so the tail still has about 0.15 V
+* Moderate inversion keeps Vgs near 0.63 V, so the tail still has about 0.18 V
 * at vocm = 0.81 V while the outputs swing down to 0.31 V.
 Xpair_p outp xp tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xpair_n outn xn tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* loads, 250 nA fixed plus 250 nA from cmc per side
-Xload_fix_p outp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-Xload_fix_n outn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-Xload_cm_p outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-Xload_cm_n outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* loads, k = 10 mirrors of the cmfb ctrl diode (500 nA per side)
+* The whole load follows cmc. A fixed share from a local pfet bias tracked the
+* tail worse over corners than the cmfb reference does and left the output CM
+* 24 to 48 mV high at tt and ff.
+Xload_p outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+Xload_n outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * zero-nulling resistors, about 1/gm of the pair
 * They move the right-half-plane zero of the Miller capacitor (near 9 kHz) out
-* past the output pole, so the stage stays a 1/(s Cm) integrator to 100 kHz.
+* toward the output pole, so the stage stays close to 1/(s Cm) up to 10 kHz.
 Xrz_p xp mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
 Xrz_n xn mid_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
 
@@ -58,10 +57,12 @@ Xsel_off_nn csw_n rng mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 Xsel_off_pn csw_n rngb mid_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switches
-Xrst_in_n xp rsti xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrst_in_p xp rstib xn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrst_out_n outp rsti outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrst_out_p outp rstib outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Sized for the ss corner, where both halves of a gate at mid-rail are only
+* just above threshold with vdd = 1.62 V.
+Xrst_in_n xp rsti xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrst_in_p xp rstib xn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrst_out_n outp rsti outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrst_out_p outp rstib outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 * outp/outn run to the modulator, servo and cmfb
@@ -72,8 +73,7 @@ Cw_xn xn vss 10f
 Cw_mid_p mid_p vss 5f
 Cw_mid_n mid_n vss 5f
 Cw_tail tail vss 3f
-Cw_pbias pbias vss 3f
-Cw_cmc cmc vss 5f
+Cw_cmc cmc vss 10f
 Cw_csw_p csw_p vss 3f
 Cw_csw_n csw_n vss 3f
 .ends integrator

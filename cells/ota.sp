@@ -4,7 +4,7 @@
 * bias diodes
 * One pfet unit (w=2 l=4, 100 nA) sets the tail, the aux tails and the fixed top sources.
 Xbias_p in_ota1 in_ota1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vcp sits one unit Vsg below vdd, which leaves about 0.2 V across the top sources
+* vcp diode, narrow and long so the top sources keep about 0.2 V
 Xbias_cp in_ota2 in_ota2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink unit, four l=20 in series for a high overdrive at 100 nA
 Xbias_n_0 ip_ota1 ip_ota1 bias_n_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,0 +1,140 @@
+* Gm-C DC servo with current divider and active integrator
+.subckt servo outp outn vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss
+
+* pfet bias from in_srv, 4 units of 25 nA
+Xpb in_srv in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* core tail chain from ip_srv, 100 nA / 14 / 10 / 10 = 71 pA
+* Unit devices (w=2 l=8 per finger) throughout, so gm_s follows the bias
+* current and the ratios, not a threshold voltage. The long channel keeps
+* the drain-voltage error of each step small.
+Xnb ip_srv ip_srv vss vss sky130_fd_pr__nfet_01v8 w=28 l=8 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
+Xn1 p1 ip_srv vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+Xp1u n2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+Xn2u p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp2_tail ctail p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sensing pair, deep weak inversion at 42 pA per side
+* Large area for about 0.3 mV of pair offset. The bulk is tied to the tail
+* node, because with the bulk at vdd the body effect leaves the tail source
+* under 0.1 V of headroom at 1.62 V.
+Xcore_p dp outp ctail ctail sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xcore_n dn outn ctail ctail sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* core loads, set by the Gm output CM loop
+Xload_p dp cml vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xload_n dn cml vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* current divider, 10 (rng = 0) or 100 (rng = 1)
+* Common-gate ladder of w=1 l=20 units. Its terminals (dump and the virtual
+* grounds) sit at about the same voltage, so the split follows the W/L ratios
+* in either current direction.
+Xsh0_p dp vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
+Xeeg_p dp geeg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xser_p dp gecg n1_p vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xsh1_p n1_p vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xecg1_p n1_p gecg c1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg2_p c1_p gecg c2_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg3_p c2_p gecg c3_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg4_p c3_p gecg c4_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg5_p c4_p gecg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsh0_n dn vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
+Xeeg_n dn geeg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xser_n dn gecg n1_n vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xsh1_n n1_n vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xecg1_n n1_n gecg c1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg2_n c1_n gecg c2_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg3_n c2_n gecg c3_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg4_n c3_n gecg c4_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg5_n c4_n gecg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* divider gate and dump reference
+* The replica diode sets the ladder gate so the ladder saturates at about
+* 1/8 of the tail current, which keeps its output conductance low.
+Xp2_rep vgd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrep vgd vgd dump vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xpb_dump dump in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* range select on the ladder gates
+* Long channels keep the off-state leakage well below the 83 pA that holds vgd.
+Xsel_eeg_n vgd rngb geeg vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsel_eeg_p vgd rng geeg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoff_eeg geeg rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsel_ecg_n vgd rng gecg vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsel_ecg_p vgd rngb gecg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoff_ecg gecg rngb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gm output CM loop: dp, dn against dump
+* The loop holds the divider inputs at the dump level and the ladder then
+* holds the virtual grounds there. Sensing the virtual grounds instead fails
+* at 70 C with rng = 1, where their junction leakage exceeds what the 1/100
+* branch can carry and the loop drives dp into saturation.
+* The diode output keeps the cml pole (estimated near 400 Hz) well above the
+* dp pole (about 10 Hz) at a loop gain of about 4. A high-gain mirror load
+* here oscillated near 800 Hz.
+Xp1_ta ta p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp1_tb tb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcma_sig vss dp ta ta sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcma_ref cml dump ta ta sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmb_sig vss dn tb tb sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmb_ref cml dump tb tb sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sized so the loads match the core current at balance (ratio about 18)
+Xcml cml cml vss vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
+
+* integrator amplifier, pfet pair at 100 nA per side
+* The current is set by recovery after each CHhp swap, not by gain. A wide
+* pair keeps |Vgs| low, because the tail runs out of headroom at 1.62 V
+* with the virtual grounds near 0.5 V. The amplifier offset reaches the servo
+* input through the ladder output conductance (about 1.3x with rng = 1), so
+* the pair and loads are as large as the input devices.
+Xpb_amp atail in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+Xamp_p vsp vgp atail atail sky130_fd_pr__pfet_01v8 w=96 l=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+Xamp_n vsn vgn atail atail sky130_fd_pr__pfet_01v8 w=96 l=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+Xamp_load_p vsp cmn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xamp_load_n vsn cmn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* output CMFB: vsp, vsn against vcmi
+Xpb_cc tc in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpb_cd td in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmc_sig vss vsp tc vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmc_ref cmn vcmi tc vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmd_sig vss vsn td vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmd_ref cmn vcmi td vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmn cmn cmn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* integrating capacitors, 50 pF per side, middle plate on the virtual ground
+Xcs1_p vgp vsp sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xcs2_p vsp vgp sky130_fd_pr__cap_mim_m3_2 w=111.65 l=111.65
+Cbot_p vsp vss 1p
+Xcs1_n vgn vsn sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+Xcs2_n vsn vgn sky130_fd_pr__cap_mim_m3_2 w=111.65 l=111.65
+Cbot_n vsn vss 1p
+
+* reset switches
+* The virtual-ground switches see almost no voltage when open, so their
+* subthreshold leakage into the pA nodes stays small.
+Xrst_gp vgp rsti dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_gn vgn rsti dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_gg vgp rsti vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_on vsp rsti vsn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrst_op vsp rstib vsn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+* vsp/vsn run to the modulator
+Cw_vsp vsp vss 20f
+Cw_vsn vsn vss 20f
+Cw_vgp vgp vss 5f
+Cw_vgn vgn vss 5f
+Cw_dp dp vss 5f
+Cw_dn dn vss 5f
+Cw_dump dump vss 10f
+Cw_vgd vgd vss 5f
+Cw_ctail ctail vss 3f
+Cw_cml cml vss 5f
+Cw_cmn cmn vss 3f
+Cw_atail atail vss 3f
+.ends servo
