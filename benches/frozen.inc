@@ -12,3 +12,8 @@ Vrange range 0 {range_level}
 * when its first Newton pass converges. released.inc gives that pass a whole starting point
 * in the released state.
 .include released.inc
+
+* Short spice3 gmin stepping fails fast here, and ngspice then finds the .op by its transient
+* fallback, which starts from the nodesets and so keeps the synchroniser released. Dynamic
+* gmin stepping would converge instead, but from zero, with the synchroniser set.
+.option gminsteps=3 gminfactor=10

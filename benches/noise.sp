@@ -10,7 +10,7 @@ set filetype=ascii
 * clk high
 op
 .include gates.inc
-noise v(outp, outn) vsig dec 20 0.1 20k
+noise v(outp, outn) vsig dec 20 0.1 20k 1
 setplot noise1
 write noise_ph1.raw all
 
@@ -20,7 +20,7 @@ reset
 op
 .include gates.inc
 set supply_level = $&supply
-noise v(outp, outn) vsig dec 20 0.1 20k
+noise v(outp, outn) vsig dec 20 0.1 20k 1
 setplot noise3
 write noise_ph2.raw all
 
