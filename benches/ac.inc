@@ -8,6 +8,9 @@ foreach level 1 0
   alterparam clock_high = $level
   reset
   op
+  * The transient fallback of the first .op can end in the false state of the common-mode
+  * loops; a second .op started from it converges directly to the real one.
+  op
   echo frozen phase with clk = $level
   .include gates.inc
 

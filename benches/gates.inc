@@ -14,3 +14,7 @@ if v(xdut.rsti) > supply / 2
   echo Error: the reset synchroniser is not in its released state
   quit
 end
+if abs(v(outp) + v(outn) - supply) > 0.4
+  echo Error: the output common mode is more than 0.2 V from vdd/2
+  quit
+end

@@ -9,19 +9,26 @@ set filetype=ascii
 
 * clk high
 op
+* The transient fallback of the first .op can end in the false state of the common-mode
+* loops; a second .op started from it converges directly to the real one.
+op
 .include gates.inc
+* an ac run first, so that the noise's own .op starts from this solution
+ac lin 1 10 10
 noise v(outp, outn) vsig dec 20 0.1 20k 1
-setplot noise1
+setplot previous
 write noise_ph1.raw all
 
 * clk low
 alterparam clock_high = 0
 reset
 op
+op
 .include gates.inc
 set supply_level = $&supply
+ac lin 1 10 10
 noise v(outp, outn) vsig dec 20 0.1 20k 1
-setplot noise3
+setplot previous
 write noise_ph2.raw all
 
 * supply current of a short chopped run, for the NEF

@@ -54,6 +54,9 @@ foreach range_level 0 $supply_level
     reset
     alter vrange dc = $range_level
     op
+    * The transient fallback of the first .op can end in the false state of the common-mode
+    * loops; a second .op started from it converges directly to the real one.
+    op
     echo frozen phase with clk = $clock_level and range = $range_level
     .include gates.inc
 

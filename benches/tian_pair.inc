@@ -1,17 +1,17 @@
 * loop gain of a differential loop opened by the probe pair $probe_p/$probe_n at the load
 * nodes $node_p/$node_n, printed as the phase margin $figure
-ac dec 20 10u 100meg
+ac dec 10 10u 100meg
 alter @v.xdut.$probe_p[acmag] = 1
 alter @v.xdut.$probe_n[acmag] = 1
 alter @v.xdut.$probe_n[acphase] = 180
-ac dec 20 10u 100meg
+ac dec 10 10u 100meg
 set plot_voltage = $curplot
 alter @v.xdut.$probe_p[acmag] = 0
 alter @v.xdut.$probe_n[acmag] = 0
 alter @i.xdut.$inject_p[acmag] = 1
 alter @i.xdut.$inject_n[acmag] = 1
 alter @i.xdut.$inject_n[acphase] = 180
-ac dec 20 10u 100meg
+ac dec 10 10u 100meg
 alter @i.xdut.$inject_p[acmag] = 0
 alter @i.xdut.$inject_n[acmag] = 0
 let node_v = ({$plot_voltage}.v(xdut.$node_p) - {$plot_voltage}.v(xdut.$node_n)) / 2

@@ -18,6 +18,10 @@ BANDWIDTH = BAND[1] - BAND[0]
 CHOPPER_HZ = 10e3
 WINDOW_HZ = 1e3
 
+# A frozen .op that lands in a wrong state shows as a gain far from 100 at 10 Hz.
+MIDBAND_HZ = 10.0
+MIDBAND_GAIN = (30.0, 300.0)
+
 # Devices whose noise the choppers move to 10 kHz, by path inside the amplifier instance.
 # The shared bias reference also feeds the second stage and the servo, so it is counted as
 # unchopped, which is the pessimistic side.
@@ -131,6 +135,9 @@ def estimate(vectors, instance, source_resistors):
     if not frequency:
         raise NoiseError("the noise data has no frequency")
     transfer = gain(vectors)
+    midband = transfer[min(range(len(frequency)), key=lambda index: abs(math.log(frequency[index] / MIDBAND_HZ)))]
+    if not MIDBAND_GAIN[0] < midband < MIDBAND_GAIN[1]:
+        raise NoiseError(f"the gain at {MIDBAND_HZ:g} Hz is {midband:.3g}, so the frozen circuit is not amplifying")
     chopped = unchopped = 0.0
     found = 0
     for device, density in device_spectra(vectors).items():

@@ -56,8 +56,11 @@ First review
      - With clk held and rst low the reset synchroniser is bistable, so a .op can leave the
        switches half on.
      - medium
-     - The frozen benches point the .op at the released state with .nodeset.
-     - ``gate_rail_mv`` in every frozen bench, held to 50 mV by rows of the project's own.
+     - The frozen benches point the .op at the released state with .nodeset
+       (``benches/released.inc``), and reach it through ngspice's transient .op
+       (doc/failures/nodeset_lost.rst).
+     - ``gate_rail_mv`` in every frozen bench, held to 50 mV by rows of the project's own, and
+       ``gates.inc``, which stops any frozen run whose synchroniser is not released.
    * - 6
      - ngspice's default gmin (1e-12 S) across every junction swamps a pS servo, and junction
        leakage at 70 C is of the same order as its currents.

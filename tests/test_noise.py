@@ -90,3 +90,20 @@ def test_command_prints_both_parts_and_nef(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["vni_uvrms"]) == pytest.approx(math.sqrt(50e-9 ** 2 + 10e-9 ** 2) * math.sqrt(BAND) * 1e6, rel=1e-5)
     assert float(printed["nef"]) > 0
+
+
+def test_circuit_without_gain_fails(tmp_path):
+    text = (CASES / "white.noise").read_text()
+    lines = text.split("\n")
+    # divide the output spectrum by 1000: the same densities with a gain of 0.1
+    names = [line.split("\t")[2] for line in lines if line.startswith("\t") and line.count("\t") == 3]
+    output = names.index("onoise_spectrum")
+    values = text.partition("Values:\n")[2].split()
+    width = len(names) + 1
+    for point in range(len(values) // width):
+        spot = point * width + 1 + output
+        values[spot] = f"{float(values[spot]) / 1000:.15e}"
+    broken = tmp_path / "flat.noise"
+    broken.write_text(text.partition("Values:\n")[0] + "Values:\n" + " ".join(values) + "\n")
+    with pytest.raises(noise.NoiseError):
+        noise.estimate(noise.read_raw(broken), "xdut", SOURCES)
