@@ -15,7 +15,7 @@ let offset_uv = abs(out_mean) / 100 * 1e6
 print offset_uv
 let servo = (v(xdut.vsp) - v(xdut.vsn)) * 1000
 meas tran servo_start_mv find servo at = 0.5u
-meas tran servo_end_mv find servo at = 7.05m
+meas tran servo_end_mv find servo at = 7.049m
 
 * ripple and the offset that a converter averaging two samples half a period apart reads
 meas tran ripple_pp pp output from = 2.05m to = 7.05m

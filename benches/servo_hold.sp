@@ -15,6 +15,6 @@ let drift_uv = abs(late_mean - early_mean) / 100 * 1e6
 print drift_uv
 let servo = (v(xdut.vsp) - v(xdut.vsn)) * 1000
 meas tran servo_start_mv find servo at = 0.5u
-meas tran servo_end_mv find servo at = 7.05m
+meas tran servo_end_mv find servo at = 7.049m
 .endc
 .end
