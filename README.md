@@ -34,7 +34,7 @@ their reasons, in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Gain at 40 Hz, chopped transient (dB) | 39.0 to 40.5 | 39.64 | FUNCTION_SS | FUNCTION_FF | FUNCTION_STATE |
+| Gain at 40 Hz, chopped transient (dB) | 39.0 to 40.5 | 39.64 | no value | 39.72 | met at tt, open at ss_cold |
 | Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.01 | no value | no value | open |
 | High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.537 | no value | no value | open |
 | Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 140 | no value | no value | open |
@@ -44,9 +44,9 @@ their reasons, in `signoff/pending`.
 | Input impedance (Mohm) | 3 | 4.11 | 32.9 | 4.70 | met |
 | Output settled when the Zin window opens (%, own row) | 2 | 8.1 | 2.5 | 6.1 | open |
 | Residual offset, 10 samples at 0 and 70 C (uV) | 15 | | 4.2 to 271 | | open |
-| Output CM error 3 ms after power-up (mV) | 50 | 260 | 537 | 7.5 | open |
-| Differential output 3 ms after power-up (mV) | 50 | STARTDM_TT | 1e-7 | STARTDM_FF | STARTDM_STATE |
-| Phase margins (main, common mode, servo) | 55 deg | PM_TT | no value | no value | open |
+| Output CM error 3 ms after power-up (mV) | 50 | 172 | 537 | 7.5 | open |
+| Differential output 3 ms after power-up (mV) | 50 | 1e-6 | 1e-7 | 2e-6 | met |
+| Phase margins (main, common mode, servo) | 55 deg | not finished | no value | no value | open |
 
 "No value" means that the bench ran but its .op failed, so the run gave no figure
 (doc/failures/nodeset_lost.rst).
