@@ -46,7 +46,7 @@ their reasons, in `signoff/pending`.
 | Residual offset, 10 samples at 0 and 70 C (uV) | 15 | | 4.2 to 271 | | open |
 | Output CM error 3 ms after power-up (mV) | 50 | 172 | 537 | 7.5 | open |
 | Differential output 3 ms after power-up (mV) | 50 | 1e-6 | 1e-7 | 2e-6 | met |
-| Phase margins (main, common mode, servo) | 55 deg | not finished | no value | no value | open |
+| Phase margins (main, common mode, servo) | 55 deg | no value (bench fault) | no value | no value | open |
 
 "No value" means that the bench ran but its .op failed, so the run gave no figure
 (doc/failures/nodeset_lost.rst).
