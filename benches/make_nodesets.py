@@ -2,10 +2,11 @@
 
 ngspice honours .nodeset only when its first Newton pass converges, and gmin stepping starts
 again from zero. With the clock held, the reset synchroniser is bistable, so the frozen
-benches give the first pass a full starting point: the node voltages of a typical-corner .op in
-reset, with the logic's taken from the end of a short transient in which rst is released,
-two clock edges pass and clk then stays high. Voltages near the supply or its middle are written relative to vdd so that the same
-file serves every corner. The nodesets only start the solution; gates.inc fails any run that
+benches give the first pass a full starting point: the node voltages of a typical-corner .op
+(which, with the clock held, lands with the synchroniser set), with the logic's taken from the
+end of a short transient in which rst is released, two clock edges pass and clk then stays at
+the held level. Voltages near the supply or its middle are written relative to vdd so that
+the same file serves every corner. The nodesets only start the solution; gates.inc fails any run that
 lands elsewhere."""
 
 import os
@@ -22,7 +23,7 @@ SUPPLY = 1.8
 # nodes that the bench drives
 SOURCES = {"time", "clk_src", "clk", "rst", "range", "vdd", "cm", "sigp", "ibias"}
 
-DECK = """* reset-state operating point for the nodesets
+DECK = """* starting point for the frozen benches' nodesets
 .lib {pdk}/libs.tech/combined/sky130.lib.spice tt
 .include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 {cells}
@@ -79,7 +80,7 @@ def solve(level):
         subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True, capture_output=True, timeout=900)
         found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", dump.with_suffix(".raw.op").read_text())}
         released = last_point(dump.read_text())
-    # analog nodes from the reset-state .op, which is a solution; the logic from the transient
+    # analog nodes from the .op, which is a solution; the logic from the transient
     found |= {name: value for name, value in released.items() if name.startswith("xdut.xctrl.") or name in ("xdut.rsti", "xdut.rstib")}
     if found.get("xdut.rsti", SUPPLY) > SUPPLY / 2:
         raise SystemExit(f"with clk at {level} V the transient ended with the synchroniser still in reset")
