@@ -16,8 +16,8 @@ folded-cascode OTA sees it at the chopper frequency. Its output current is demod
 into the Miller integrator, whose capacitors (about 200 pF per side in EEG, 133 pF in ECG) set
 the low-pass corner at beta gm1/(2 pi Cm). The output is chopped again onto Cfb, which closes
 the gain loop while the clock runs. The OTA's offset and flicker noise stay at 10 kHz and are
-integrated away, which leaves a small triangle on the output (3.6 mV peak to peak in one tt run
-of the offset bench).
+integrated away, which leaves a small triangle on the output (3.6 mV peak to peak at tt, from
+``signoff sim signoff/dilvox.toml offset --corner tt`` on 2026-12-23).
 
 A Gm-C servo integrates the differential output. Its Gm is a 71 pA pfet pair whose current is
 divided by 10 (EEG) or 100 (ECG) into an active integrator with 50 pF per side. The servo
@@ -56,8 +56,8 @@ Blocks and currents
      - non-overlapping phases, two-flop reset synchroniser, range buffers (kit cells)
      - leakage and switching only
 
-The whole amplifier draws 5.45 uA at tt in the sign-off supply bench, bias and clock driver
-included.
+The whole amplifier draws 5.45 uA at tt, bias and clock driver included (supply bench of
+``signoff run signoff/dilvox.toml`` on 2026-12-23).
 
 Using the output
 ----------------
