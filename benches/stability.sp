@@ -64,12 +64,15 @@ foreach range_level 0 $supply_level
     set probe_p = vfp probe_n = vfn inject_p = ifp inject_n = ifn node_p = fbp node_n = fbn figure = pm_main_deg
     .include tian_pair.inc
 
-    * servo loop, and the servo's gain from output to its own output at the lowest frequency
-    set probe_p = vsp probe_n = vsn inject_p = isp inject_n = isn node_p = vsp_load node_n = vsn_load figure = pm_servo_deg
-    .include tian_pair.inc
-    let servo_gain = ({$plot_voltage}.v(xdut.vsp) - {$plot_voltage}.v(xdut.vsn)) / ({$plot_voltage}.v(outp) - {$plot_voltage}.v(outn))
+    * servo gain from the amplifier output to its own output at the lowest frequency
+    * Nothing is injected at the servo here, so its output follows its input alone.
+    let servo_gain = (v(xdut.vsp) - v(xdut.vsn)) / (v(outp) - v(outn))
     let servo_dc_gain_db = db(servo_gain[0])
     print servo_dc_gain_db
+
+    * servo loop
+    set probe_p = vsp probe_n = vsn inject_p = isp inject_n = isn node_p = vsp_load node_n = vsn_load figure = pm_servo_deg
+    .include tian_pair.inc
 
     * common-mode loops of the two stages
     set probe_p = vc1 inject_p = ic1 node_p = cmc1_load figure = pm_cm_deg

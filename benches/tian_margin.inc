@@ -5,5 +5,8 @@ let loop_db = db(loop_gain)
 let loop_phase = cph(loop_gain) * 180 / pi
 meas ac crossing_hz when loop_db = 0 fall = last
 meas ac crossing_phase find loop_phase at = $&crossing_hz
-let $figure = 180 + crossing_phase
+* cph starts wherever the lowest frequency puts it, so the margin is the crossing phase's
+* distance from -180 degrees, taken modulo 360
+let crossing_wrapped = crossing_phase - 360 * floor((crossing_phase + 180) / 360)
+let $figure = 180 - abs(crossing_wrapped)
 print $figure
