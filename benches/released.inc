@@ -2,11 +2,11 @@
 * clock_high selects the state with clk held high (1) or low (0)
 .nodeset v(inn)={vdd / 2 + 0.0000}
 .nodeset v(inp)={vdd / 2 + 0.0000}
-.nodeset v(outn)={vdd / 2 + 0.0008}
-.nodeset v(outp)={vdd / 2 + 0.0008}
+.nodeset v(outn)={vdd / 2 + 0.0010}
+.nodeset v(outp)={vdd / 2 + 0.0010}
 .nodeset v(xclkbuf.a_27_47#)={clock_high * (0.0000) + (1 - clock_high) * (vdd - 0.0000)}
 .nodeset v(xdut.cmc1)={vdd / 2 - 0.0468}
-.nodeset v(xdut.cmc2)={vdd / 2 - 0.0458}
+.nodeset v(xdut.cmc2)={vdd / 2 - 0.0459}
 .nodeset v(xdut.in_ota1)={vdd / 2 - 0.1356}
 .nodeset v(xdut.in_ota2)=0.6954
 .nodeset v(xdut.in_srv)={vdd / 2 - 0.0516}
@@ -27,64 +27,96 @@
 .nodeset v(xdut.van)=0.4064
 .nodeset v(xdut.vap)=0.4064
 .nodeset v(xdut.vcmi)=0.4053
-.nodeset v(xdut.vgn)=0.4055
-.nodeset v(xdut.vgp)=0.4049
+.nodeset v(xdut.vgn)=0.4052
+.nodeset v(xdut.vgp)=0.4051
 .nodeset v(xdut.vocm)={vdd / 2 + 0.0000}
 .nodeset v(xdut.vsn)=0.4064
 .nodeset v(xdut.vsp)=0.4064
 .nodeset v(xdut.xbias.pref)={vdd / 2 - 0.1229}
 .nodeset v(xdut.xcmfb1.rn_s)=0.4939
 .nodeset v(xdut.xcmfb1.rp_s)=0.4939
-.nodeset v(xdut.xcmfb1.rrn_1)=0.4197
-.nodeset v(xdut.xcmfb1.rrp_1)=0.4197
-.nodeset v(xdut.xcmfb1.rsn_1)=0.4193
-.nodeset v(xdut.xcmfb1.rsp_1)=0.4193
-.nodeset v(xdut.xcmfb1.sn_s)=0.4932
-.nodeset v(xdut.xcmfb1.sp_s)=0.4932
-.nodeset v(xdut.xcmfb1.tail_n)=0.3455
-.nodeset v(xdut.xcmfb1.tail_p)=0.3455
-.nodeset v(xdut.xcmfb1.xrrn_0.t1)=0.4939
-.nodeset v(xdut.xcmfb1.xrrn_0.t2)=0.4197
-.nodeset v(xdut.xcmfb1.xrrn_1.t1)=0.4197
-.nodeset v(xdut.xcmfb1.xrrn_1.t2)=0.3455
-.nodeset v(xdut.xcmfb1.xrrp_0.t1)=0.4939
-.nodeset v(xdut.xcmfb1.xrrp_0.t2)=0.4197
-.nodeset v(xdut.xcmfb1.xrrp_1.t1)=0.4197
-.nodeset v(xdut.xcmfb1.xrrp_1.t2)=0.3455
-.nodeset v(xdut.xcmfb1.xrsn_0.t1)=0.4932
-.nodeset v(xdut.xcmfb1.xrsn_0.t2)=0.4193
-.nodeset v(xdut.xcmfb1.xrsn_1.t1)=0.4193
-.nodeset v(xdut.xcmfb1.xrsn_1.t2)=0.3455
-.nodeset v(xdut.xcmfb1.xrsp_0.t1)=0.4932
-.nodeset v(xdut.xcmfb1.xrsp_0.t2)=0.4193
-.nodeset v(xdut.xcmfb1.xrsp_1.t1)=0.4193
-.nodeset v(xdut.xcmfb1.xrsp_1.t2)=0.3455
+.nodeset v(xdut.xcmfb1.rrn_1)=0.4261
+.nodeset v(xdut.xcmfb1.rrp_1)=0.4261
+.nodeset v(xdut.xcmfb1.rsn_1)=0.4260
+.nodeset v(xdut.xcmfb1.rsp_1)=0.4260
+.nodeset v(xdut.xcmfb1.sn_s)=0.4936
+.nodeset v(xdut.xcmfb1.sp_s)=0.4936
+.nodeset v(xdut.xcmfb1.tail_n)=0.3628
+.nodeset v(xdut.xcmfb1.tail_p)=0.3628
+.nodeset v(xdut.xcmfb1.xrrn_0.mid_1)=0.4799
+.nodeset v(xdut.xcmfb1.xrrn_0.mid_2)=0.4662
+.nodeset v(xdut.xcmfb1.xrrn_0.mid_3)=0.4527
+.nodeset v(xdut.xcmfb1.xrrn_0.mid_4)=0.4393
+.nodeset v(xdut.xcmfb1.xrrn_1.mid_1)=0.4131
+.nodeset v(xdut.xcmfb1.xrrn_1.mid_2)=0.4003
+.nodeset v(xdut.xcmfb1.xrrn_1.mid_3)=0.3876
+.nodeset v(xdut.xcmfb1.xrrn_1.mid_4)=0.3751
+.nodeset v(xdut.xcmfb1.xrrp_0.mid_1)=0.4799
+.nodeset v(xdut.xcmfb1.xrrp_0.mid_2)=0.4662
+.nodeset v(xdut.xcmfb1.xrrp_0.mid_3)=0.4527
+.nodeset v(xdut.xcmfb1.xrrp_0.mid_4)=0.4393
+.nodeset v(xdut.xcmfb1.xrrp_1.mid_1)=0.4131
+.nodeset v(xdut.xcmfb1.xrrp_1.mid_2)=0.4003
+.nodeset v(xdut.xcmfb1.xrrp_1.mid_3)=0.3876
+.nodeset v(xdut.xcmfb1.xrrp_1.mid_4)=0.3751
+.nodeset v(xdut.xcmfb1.xrsn_0.mid_1)=0.4797
+.nodeset v(xdut.xcmfb1.xrsn_0.mid_2)=0.4660
+.nodeset v(xdut.xcmfb1.xrsn_0.mid_3)=0.4525
+.nodeset v(xdut.xcmfb1.xrsn_0.mid_4)=0.4392
+.nodeset v(xdut.xcmfb1.xrsn_1.mid_1)=0.4130
+.nodeset v(xdut.xcmfb1.xrsn_1.mid_2)=0.4002
+.nodeset v(xdut.xcmfb1.xrsn_1.mid_3)=0.3876
+.nodeset v(xdut.xcmfb1.xrsn_1.mid_4)=0.3751
+.nodeset v(xdut.xcmfb1.xrsp_0.mid_1)=0.4797
+.nodeset v(xdut.xcmfb1.xrsp_0.mid_2)=0.4660
+.nodeset v(xdut.xcmfb1.xrsp_0.mid_3)=0.4525
+.nodeset v(xdut.xcmfb1.xrsp_0.mid_4)=0.4391
+.nodeset v(xdut.xcmfb1.xrsp_1.mid_1)=0.4130
+.nodeset v(xdut.xcmfb1.xrsp_1.mid_2)=0.4002
+.nodeset v(xdut.xcmfb1.xrsp_1.mid_3)=0.3876
+.nodeset v(xdut.xcmfb1.xrsp_1.mid_4)=0.3751
 .nodeset v(xdut.xcmfb2.rn_s)=0.4944
 .nodeset v(xdut.xcmfb2.rp_s)=0.4944
-.nodeset v(xdut.xcmfb2.rrn_1)=0.4214
-.nodeset v(xdut.xcmfb2.rrp_1)=0.4214
-.nodeset v(xdut.xcmfb2.rsn_1)=0.4235
-.nodeset v(xdut.xcmfb2.rsp_1)=0.4235
-.nodeset v(xdut.xcmfb2.sn_s)=0.4987
-.nodeset v(xdut.xcmfb2.sp_s)=0.4987
-.nodeset v(xdut.xcmfb2.tail_n)=0.3484
-.nodeset v(xdut.xcmfb2.tail_p)=0.3484
-.nodeset v(xdut.xcmfb2.xrrn_0.t1)=0.4944
-.nodeset v(xdut.xcmfb2.xrrn_0.t2)=0.4214
-.nodeset v(xdut.xcmfb2.xrrn_1.t1)=0.4214
-.nodeset v(xdut.xcmfb2.xrrn_1.t2)=0.3484
-.nodeset v(xdut.xcmfb2.xrrp_0.t1)=0.4944
-.nodeset v(xdut.xcmfb2.xrrp_0.t2)=0.4214
-.nodeset v(xdut.xcmfb2.xrrp_1.t1)=0.4214
-.nodeset v(xdut.xcmfb2.xrrp_1.t2)=0.3484
-.nodeset v(xdut.xcmfb2.xrsn_0.t1)=0.4987
-.nodeset v(xdut.xcmfb2.xrsn_0.t2)=0.4236
-.nodeset v(xdut.xcmfb2.xrsn_1.t1)=0.4235
-.nodeset v(xdut.xcmfb2.xrsn_1.t2)=0.3484
-.nodeset v(xdut.xcmfb2.xrsp_0.t1)=0.4987
-.nodeset v(xdut.xcmfb2.xrsp_0.t2)=0.4236
-.nodeset v(xdut.xcmfb2.xrsp_1.t1)=0.4235
-.nodeset v(xdut.xcmfb2.xrsp_1.t2)=0.3484
+.nodeset v(xdut.xcmfb2.rrn_1)=0.4277
+.nodeset v(xdut.xcmfb2.rrp_1)=0.4277
+.nodeset v(xdut.xcmfb2.rsn_1)=0.4297
+.nodeset v(xdut.xcmfb2.rsp_1)=0.4297
+.nodeset v(xdut.xcmfb2.sn_s)=0.4988
+.nodeset v(xdut.xcmfb2.sp_s)=0.4988
+.nodeset v(xdut.xcmfb2.tail_n)=0.3652
+.nodeset v(xdut.xcmfb2.tail_p)=0.3652
+.nodeset v(xdut.xcmfb2.xrrn_0.mid_1)=0.4806
+.nodeset v(xdut.xcmfb2.xrrn_0.mid_2)=0.4671
+.nodeset v(xdut.xcmfb2.xrrn_0.mid_3)=0.4538
+.nodeset v(xdut.xcmfb2.xrrn_0.mid_4)=0.4407
+.nodeset v(xdut.xcmfb2.xrrn_1.mid_1)=0.4149
+.nodeset v(xdut.xcmfb2.xrrn_1.mid_2)=0.4022
+.nodeset v(xdut.xcmfb2.xrrn_1.mid_3)=0.3898
+.nodeset v(xdut.xcmfb2.xrrn_1.mid_4)=0.3774
+.nodeset v(xdut.xcmfb2.xrrp_0.mid_1)=0.4806
+.nodeset v(xdut.xcmfb2.xrrp_0.mid_2)=0.4671
+.nodeset v(xdut.xcmfb2.xrrp_0.mid_3)=0.4538
+.nodeset v(xdut.xcmfb2.xrrp_0.mid_4)=0.4407
+.nodeset v(xdut.xcmfb2.xrrp_1.mid_1)=0.4149
+.nodeset v(xdut.xcmfb2.xrrp_1.mid_2)=0.4022
+.nodeset v(xdut.xcmfb2.xrrp_1.mid_3)=0.3898
+.nodeset v(xdut.xcmfb2.xrrp_1.mid_4)=0.3774
+.nodeset v(xdut.xcmfb2.xrsn_0.mid_1)=0.4846
+.nodeset v(xdut.xcmfb2.xrsn_0.mid_2)=0.4706
+.nodeset v(xdut.xcmfb2.xrsn_0.mid_3)=0.4568
+.nodeset v(xdut.xcmfb2.xrsn_0.mid_4)=0.4432
+.nodeset v(xdut.xcmfb2.xrsn_1.mid_1)=0.4165
+.nodeset v(xdut.xcmfb2.xrsn_1.mid_2)=0.4034
+.nodeset v(xdut.xcmfb2.xrsn_1.mid_3)=0.3905
+.nodeset v(xdut.xcmfb2.xrsn_1.mid_4)=0.3778
+.nodeset v(xdut.xcmfb2.xrsp_0.mid_1)=0.4846
+.nodeset v(xdut.xcmfb2.xrsp_0.mid_2)=0.4706
+.nodeset v(xdut.xcmfb2.xrsp_0.mid_3)=0.4568
+.nodeset v(xdut.xcmfb2.xrsp_0.mid_4)=0.4432
+.nodeset v(xdut.xcmfb2.xrsp_1.mid_1)=0.4165
+.nodeset v(xdut.xcmfb2.xrsp_1.mid_2)=0.4034
+.nodeset v(xdut.xcmfb2.xrsp_1.mid_3)=0.3905
+.nodeset v(xdut.xcmfb2.xrsp_1.mid_4)=0.3778
 .nodeset v(xdut.xctrl.clkn)={clock_high * (0.0000) + (1 - clock_high) * (vdd - 0.0001)}
 .nodeset v(xdut.xctrl.clkp)={clock_high * (vdd - 0.0000) + (1 - clock_high) * (0.0000)}
 .nodeset v(xdut.xctrl.dly1_1)={clock_high * (vdd - 0.0000) + (1 - clock_high) * (0.0000)}
@@ -164,22 +196,20 @@
 .nodeset v(xdut.xctrl.xsync2.a_1224_47#)=0.0000
 .nodeset v(xdut.xctrl.xsync2.a_1296_47#)=0.0000
 .nodeset v(xdut.xctrl.xsync2.a_1602_47#)={vdd - 0.0000}
-.nodeset v(xdut.xint.csw_n)={vdd / 2 + 0.0008}
-.nodeset v(xdut.xint.csw_p)={vdd / 2 + 0.0008}
-.nodeset v(xdut.xint.mid_n)={vdd / 2 - 0.0062}
-.nodeset v(xdut.xint.mid_p)={vdd / 2 - 0.0062}
-.nodeset v(xdut.xint.tail)=0.2797
-.nodeset v(xdut.xint.xrz_n.t1)={vdd / 2 - 0.0062}
-.nodeset v(xdut.xint.xrz_n.t2)={vdd / 2 - 0.0062}
-.nodeset v(xdut.xint.xrz_p.t1)={vdd / 2 - 0.0062}
-.nodeset v(xdut.xint.xrz_p.t2)={vdd / 2 - 0.0062}
-.nodeset v(xdut.xmod.cfbn)={vdd / 2 + 0.0008}
-.nodeset v(xdut.xmod.cfbp)={vdd / 2 + 0.0008}
+.nodeset v(xdut.xint.csw_n)={vdd / 2 + 0.0010}
+.nodeset v(xdut.xint.csw_p)={vdd / 2 + 0.0010}
+.nodeset v(xdut.xint.mid_n)={vdd / 2 - 0.0056}
+.nodeset v(xdut.xint.mid_p)={vdd / 2 - 0.0056}
+.nodeset v(xdut.xint.tail)=0.2801
+.nodeset v(xdut.xint.xrz_n.rb)={vdd / 2 - 0.0056}
+.nodeset v(xdut.xint.xrz_p.rb)={vdd / 2 - 0.0056}
+.nodeset v(xdut.xmod.cfbn)={vdd / 2 + 0.0010}
+.nodeset v(xdut.xmod.cfbp)={vdd / 2 + 0.0010}
 .nodeset v(xdut.xmod.cinn)={vdd / 2 + 0.0000}
 .nodeset v(xdut.xmod.cinp)={vdd / 2 + 0.0000}
-.nodeset v(xdut.xmod.prn_mid)=0.4055
-.nodeset v(xdut.xmod.prp_mid)=0.4049
-.nodeset v(xdut.xn)={vdd / 2 - 0.0062}
+.nodeset v(xdut.xmod.prn_mid)=0.4052
+.nodeset v(xdut.xmod.prp_mid)=0.4051
+.nodeset v(xdut.xn)={vdd / 2 - 0.0056}
 .nodeset v(xdut.xota.aux_sn)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.aux_sp)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.aux_tn_1)={vdd - 0.0496}
@@ -198,8 +228,8 @@
 .nodeset v(xdut.xota.fix_n_2)={vdd - 0.0199}
 .nodeset v(xdut.xota.fix_p_1)={vdd - 0.0491}
 .nodeset v(xdut.xota.fix_p_2)={vdd - 0.0199}
-.nodeset v(xdut.xota.fn)={clock_high * (0.4814) + (1 - clock_high) * (0.4803)}
-.nodeset v(xdut.xota.fp)={clock_high * (0.4798) + (1 - clock_high) * (0.4809)}
+.nodeset v(xdut.xota.fn)=0.4807
+.nodeset v(xdut.xota.fp)=0.4805
 .nodeset v(xdut.xota.raux_1)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.raux_2)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.raux_3)={vdd / 2 + 0.0338}
@@ -238,7 +268,7 @@
 .nodeset v(xdut.xota.xraux_8.t2)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.xraux_9.t1)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.xraux_9.t2)={vdd / 2 + 0.0338}
-.nodeset v(xdut.xp)={vdd / 2 - 0.0062}
+.nodeset v(xdut.xp)={vdd / 2 - 0.0056}
 .nodeset v(xdut.xservo.atail)={vdd - 0.5323}
 .nodeset v(xdut.xservo.c1_n)=0.0377
 .nodeset v(xdut.xservo.c1_p)=0.0377
@@ -250,7 +280,7 @@
 .nodeset v(xdut.xservo.c4_p)=0.0377
 .nodeset v(xdut.xservo.cml)=0.1640
 .nodeset v(xdut.xservo.cmn)=0.4409
-.nodeset v(xdut.xservo.ctail)={vdd - 0.3247}
+.nodeset v(xdut.xservo.ctail)={vdd - 0.3245}
 .nodeset v(xdut.xservo.dn)=0.4134
 .nodeset v(xdut.xservo.dp)=0.4134
 .nodeset v(xdut.xservo.dump)=0.4144
@@ -268,5 +298,5 @@
 .nodeset v(xdut.xservo.vgd)=0.7050
 .nodeset v(xdut.xservo.vgn)=0.4144
 .nodeset v(xdut.xservo.vgp)=0.4144
-.nodeset v(xdut.yn)={vdd / 2 - 0.0062}
-.nodeset v(xdut.yp)={vdd / 2 - 0.0062}
+.nodeset v(xdut.yn)={vdd / 2 - 0.0056}
+.nodeset v(xdut.yp)={vdd / 2 - 0.0056}

@@ -23,8 +23,9 @@ Xload_n outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 p
 * zero-nulling resistors, about 1/gm of the pair
 * They move the right-half-plane zero of the Miller capacitor (near 9 kHz) out
 * toward the output pole, so the stage stays close to 1/(s Cm) up to 10 kHz.
-Xrz_p xp mid_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
-Xrz_n xn mid_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5
+* res_high_po, 99 kohm: the xhigh_po body model overflows in ngspice's first iterations.
+Xrz_p xp mid_p vss sky130_fd_pr__res_high_po w=0.35 l=98.5
+Xrz_n xn mid_n vss sky130_fd_pr__res_high_po w=0.35 l=98.5
 
 * Miller capacitors, fixed part 133 pF per side
 * The met4 middle plate goes to the input, so the met3 and met5 plates on the

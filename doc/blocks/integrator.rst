@@ -19,7 +19,7 @@ the cmfb reference and left the output CM 24 to 48 mV high.
 The pair runs in moderate inversion (w=8 l=4) at about 10 uS. Its Vgs of about
 0.63 V leaves the tail 0.18 V at ss, where vocm is 0.81 V, and still lets the
 outputs reach vocm - 0.5 V. A right-half-plane zero at gm2/(2 pi Cm) would sit
-near 9 kHz, so a 90 kohm xhigh_po resistor (about 1/gm of the pair) sits
+near 9 kHz, so a 99 kohm high_po resistor (about 1/gm of the pair) sits
 between each input and its Miller capacitors. It moves the zero out, and the
 stage stays within 2 % of 1/(s Cm) up to 10 kHz at every corner.
 
@@ -63,7 +63,7 @@ Xbias_n             nfet_01v8 w=2 l=4                           100 nA diode, on
 Xtail               nfet_01v8 w=20 l=4 nf=10                    1 uA, ten units, 0.18 V headroom at ss
 Xpair_p, Xpair_n    nfet_01v8 w=8 l=4 nf=2                      about 10 uS, Vgs near 0.63 V for the output swing
 Xload_p, Xload_n    pfet_01v8 w=20 l=2 nf=10                    k = 10 copy of the cmfb ctrl diode (2 um fingers)
-Xrz_p, Xrz_n        res_xhigh_po w=0.35 l=13.5 (about 90 kohm)  cancels the Miller zero
+Xrz_p, Xrz_n        res_high_po w=0.35 l=98.5 (99 kohm)         cancels the Miller zero
 Xcm1/Xcm2           cap_mim_m3_1 + m3_2, 182.4 x 182.4 um       133 pF per side, always in
 Xcs1/Xcs2           cap_mim_m3_1 + m3_2, 128.95 x 128.95 um     67 pF per side, in for rng = 0
 Xsel_on_*           TG, n w=4, p w=8, l=0.15                    in series with 67 pF, zero above 100 kHz
@@ -116,7 +116,11 @@ Design failures met
 
 * The Miller zero near 9 kHz bent the open-loop response from 1 kHz up (phase
   37 deg at 10 kHz). The xhigh_po nulling resistor fixed it. A first value of
-  100 kohm over-compensated at ss, so it was trimmed to about 90 kohm.
+  100 kohm over-compensated at ss, so it was trimmed to 13.5 um of xhigh_po
+  (99 kohm at tt with its heads).
+* The xhigh_po body model is a behavioural expression that overflowed in
+  ngspice's first iterations on the whole amplifier. The nulling resistors are
+  now res_high_po of the same value, whose model is a plain resistor.
 * The loads were first single-finger w=10 devices against the w=2 ctrl diode.
   The kit threshold depends on finger width, so the copy ran about 24 % low. All
   pfet mirrors now use 2 um fingers.
