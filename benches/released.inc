@@ -27,8 +27,8 @@
 .nodeset v(xdut.van)=0.4064
 .nodeset v(xdut.vap)=0.4064
 .nodeset v(xdut.vcmi)=0.4053
-.nodeset v(xdut.vgn)=0.4052
-.nodeset v(xdut.vgp)=0.4051
+.nodeset v(xdut.vgn)=0.4053
+.nodeset v(xdut.vgp)=0.4053
 .nodeset v(xdut.vocm)={vdd / 2 + 0.0000}
 .nodeset v(xdut.vsn)=0.4064
 .nodeset v(xdut.vsp)=0.4064
@@ -62,7 +62,7 @@
 .nodeset v(xdut.xcmfb1.xrsn_0.mid_1)=0.4797
 .nodeset v(xdut.xcmfb1.xrsn_0.mid_2)=0.4660
 .nodeset v(xdut.xcmfb1.xrsn_0.mid_3)=0.4525
-.nodeset v(xdut.xcmfb1.xrsn_0.mid_4)=0.4392
+.nodeset v(xdut.xcmfb1.xrsn_0.mid_4)=0.4391
 .nodeset v(xdut.xcmfb1.xrsn_1.mid_1)=0.4130
 .nodeset v(xdut.xcmfb1.xrsn_1.mid_2)=0.4002
 .nodeset v(xdut.xcmfb1.xrsn_1.mid_3)=0.3876
@@ -207,8 +207,8 @@
 .nodeset v(xdut.xmod.cfbp)={vdd / 2 + 0.0010}
 .nodeset v(xdut.xmod.cinn)={vdd / 2 + 0.0000}
 .nodeset v(xdut.xmod.cinp)={vdd / 2 + 0.0000}
-.nodeset v(xdut.xmod.prn_mid)=0.4052
-.nodeset v(xdut.xmod.prp_mid)=0.4051
+.nodeset v(xdut.xmod.prn_mid)=0.4056
+.nodeset v(xdut.xmod.prp_mid)=0.4055
 .nodeset v(xdut.xn)={vdd / 2 - 0.0056}
 .nodeset v(xdut.xota.aux_sn)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.aux_sp)={vdd / 2 + 0.0338}
@@ -228,8 +228,8 @@
 .nodeset v(xdut.xota.fix_n_2)={vdd - 0.0199}
 .nodeset v(xdut.xota.fix_p_1)={vdd - 0.0491}
 .nodeset v(xdut.xota.fix_p_2)={vdd - 0.0199}
-.nodeset v(xdut.xota.fn)=0.4807
-.nodeset v(xdut.xota.fp)=0.4805
+.nodeset v(xdut.xota.fn)=0.4806
+.nodeset v(xdut.xota.fp)=0.4806
 .nodeset v(xdut.xota.raux_1)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.raux_2)={vdd / 2 + 0.0338}
 .nodeset v(xdut.xota.raux_3)={vdd / 2 + 0.0338}
@@ -245,7 +245,7 @@
 .nodeset v(xdut.xota.sink_p_1)=0.1817
 .nodeset v(xdut.xota.sink_p_2)=0.1049
 .nodeset v(xdut.xota.sink_p_3)=0.0477
-.nodeset v(xdut.xota.tail)={vdd - 0.5904}
+.nodeset v(xdut.xota.tail)={vdd - 0.5903}
 .nodeset v(xdut.xota.top_n)={vdd - 0.2371}
 .nodeset v(xdut.xota.top_p)={vdd - 0.2371}
 .nodeset v(xdut.xota.xraux_0.t1)={vdd / 2 + 0.0338}

@@ -16,7 +16,7 @@ Xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 .subckt dilvox_probed vdd vss inp inn outp outn clk rst range ibias
 Xctrl clk rst range ph1 ph1b ph2 ph2b rsti rstib rng rngb vdd vss dilvox_ctrl
 Xbias ibias vocm vcmi in_ota1 in_ota2 ip_ota1 ip_ota2 ip_cmfb1 ip_cmfb2 ip_int in_srv ip_srv vdd vss bias
-Xmod inp inn vgp vgn fbp fbn vsp_load vsn_load vap van vcmi ph1 ph1b ph2 ph2b vdd vss modulator
+Xmod inp inn vgp vgn fbp fbn vsp_load vsn_load vap van vcmi ph1 ph1b ph2 ph2b rsti vdd vss modulator
 Xota vgp vgn vap van xp xn cmc1_load in_ota1 in_ota2 ip_ota1 ip_ota2 vdd vss ota
 Xcmfb1 xp xn vocm cmc1 ip_cmfb1 vdd vss cmfb
 Xchout xp xn yp yn ph1 ph1b ph2 ph2b vdd vss chopper

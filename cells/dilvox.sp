@@ -6,7 +6,7 @@ Xctrl clk rst range ph1 ph1b ph2 ph2b rsti rstib rng rngb vdd vss dilvox_ctrl
 Xbias ibias vocm vcmi in_ota1 in_ota2 ip_ota1 ip_ota2 ip_cmfb1 ip_cmfb2 ip_int in_srv ip_srv vdd vss bias
 
 * input modulator and capacitor network
-Xmod inp inn vgp vgn outp outn vsp vsn vap van vcmi ph1 ph1b ph2 ph2b vdd vss modulator
+Xmod inp inn vgp vgn outp outn vsp vsn vap van vcmi ph1 ph1b ph2 ph2b rsti vdd vss modulator
 
 * first stage and its common mode
 Xota vgp vgn vap van xp xn cmc1 in_ota1 in_ota2 ip_ota1 ip_ota2 vdd vss ota

@@ -1,5 +1,5 @@
 * Input modulator with chopped feedback and servo injection
-.subckt modulator inp inn vgp vgn outp outn vsp vsn vap van vcmi ph1 ph1b ph2 ph2b vdd vss
+.subckt modulator inp inn vgp vgn outp outn vsp vsn vap van vcmi ph1 ph1b ph2 ph2b rsti vdd vss
 
 * input chopper, ph1 puts inp on the vgp side
 Xchin inp inn cinp cinn ph1 ph1b ph2 ph2b vdd vss chopper
@@ -30,6 +30,13 @@ Xprp_a vgp prp_mid prp_mid prp_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 a
 Xprp_b vcmi prp_mid prp_mid prp_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xprn_a vgn prn_mid prn_mid prn_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xprn_b vcmi prn_mid prn_mid prn_mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* input CM reset to vcmi
+* The pseudo-resistors need seconds to pull vgp and vgn down from where the supply ramp
+* leaves them (0.94 V at tt), and the OTA tail has no headroom until they do. Both ends of
+* each switch sit at vcmi in operation, so the open switch leaks nothing across it.
+Xrst_gp vgp rsti vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_gn vgn rsti vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MIM bottom plates, 2 % of each capacitor
 Cbp_cinp cinp vss 240f

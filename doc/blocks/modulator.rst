@@ -23,6 +23,12 @@ which is what pulled the gates to the rail in an earlier stand-in (see
 junctions and the subthreshold channel together and stays above 1 Tohm up to 70 C, so its
 corner with 12.5 pF is at most about 0.01 Hz and it carries no DC current except leakage.
 
+During reset an nfet switch (w=0.42 l=1) on each side ties vgp and vgn to vcmi. After the
+supply ramp the pseudo-resistors would take seconds to bring the gates down from about 0.94 V,
+and until then the OTA tail has no headroom and the output common mode is off (98 mV at 3 ms
+in the start-up bench at tt). Both ends of each switch sit at vcmi in operation, so the open
+switch carries no current across it, and its charge injection on release is common mode.
+
 Bottom-plate capacitance is added as 2 % of each MIM on its c1 node. The vg nodes carry
 250 fF of wiring each, about 150 fF for the top-plate strapping of a 10 x 10 unit array and
 100 fF for a 300 um run to the OTA pair. The bottom-plate nodes of Cin get 10 fF, those of
@@ -50,6 +56,9 @@ Devices
      - w=0.42 l=1, ad=as=0.122, pd=ps=1.42
      - smallest junctions on vg; a short channel still conducts well when a large step
        drives the pair out of its zero-bias region
+   * - Xrst_gp, Xrst_gn, nfet_01v8
+     - w=0.42 l=1
+     - input CM reset to vcmi, held by rsti
    * - Cbp_cinp, Cbp_cinn
      - 240 fF
      - 2 % bottom plate of 12 pF
@@ -101,6 +110,8 @@ capacitance is the same at every corner.
 Design failures met
 -------------------
 
-None in this block. Note that the kit model has no well-to-substrate diode, so the leakage
+The first cut had no reset on vgp and vgn, and the start-up bench found the output common
+mode 172 mV off at 3 ms (``doc/failures/startup_input_cm.rst``). The reset switches fixed
+it. Note that the kit model has no well-to-substrate diode, so the leakage
 of each middle node into the substrate is not simulated. In silicon that leakage flows
 through the pseudo-resistors and shifts vgp and vgn by the same small amount on both sides.
