@@ -1,0 +1,16 @@
+Poly resistor model that overflowed in the first iterations
+===========================================================
+
+The first cmfb had 6 Mohm of xhigh_po in the source of each input device, and the integrator
+had a 99 kohm xhigh_po nulling resistor in front of each Miller capacitor. The kit models the
+body of that resistor as a behavioural expression of its own voltage. In the first Newton
+iterations of the whole amplifier, node voltages are far from any solution, and the
+expression overflowed. The input-impedance bench at ff_hot stopped with "out of range for ^"
+in a cmfb2 resistor, other runs printed singular-matrix warnings on the resistor's inner
+nodes, and the kit notes warn that the model can give a false operating point. The model is
+also slow: the node-set generator took 4 minutes with it and 25 seconds without it.
+
+The cmfb degeneration is now a stack of five native nfet_05v0_nvt in triode per element
+(doc/blocks/cmfb.rst), and the nulling resistors are res_high_po of the same value, whose
+model is a plain resistor. The OTA's auxiliary-pair degeneration still uses xhigh_po, because
+its value sets the high-pass corner and a MOS resistor would move too much over the corners.
