@@ -7,8 +7,7 @@ body of that resistor as a behavioural expression of its own voltage. In the fir
 iterations of the whole amplifier, node voltages are far from any solution, and the
 expression overflowed. The input-impedance bench at ff_hot stopped with "out of range for ^"
 in a cmfb2 resistor, other runs printed singular-matrix warnings on the resistor's inner
-nodes, and the kit notes warn that the model can give a false operating point. The model is
-also slow: the node-set generator took 4 minutes with it and 25 seconds without it.
+nodes, and the kit notes warn that the model can give a false operating point.
 
 The cmfb degeneration is now a stack of five native nfet_05v0_nvt in triode per element
 (doc/blocks/cmfb.rst), and the nulling resistors are res_high_po of the same value, whose
