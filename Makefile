@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCHES := ac_eeg ac_ecg noise stability offset zin supply startup chopped servo_hold
 PYTHON ?= python3
 
-.PHONY: all setup test signoff $(BENCHES) cases
+.PHONY: all setup test signoff $(BENCHES) cases plots nodesets
 
 all: signoff
 
@@ -27,3 +27,12 @@ $(BENCHES):
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# the datasheet's plots, written by ngspice runs at tt
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	$(PYTHON) doc/plots/make_plots.py
+
+# the frozen benches' starting point, after any change to the cells
+nodesets:
+	$(PYTHON) benches/make_nodesets.py

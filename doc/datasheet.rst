@@ -59,6 +59,16 @@ Blocks and currents
 The whole amplifier draws 5.45 uA at tt, bias and clock driver included (supply bench of
 ``signoff run signoff/dilvox.toml`` on 2026-12-23).
 
+Frequency response
+------------------
+
+.. figure:: plots/response_eeg.png
+
+   Differential gain in the EEG range with the choppers frozen in each phase, schematic at tt,
+   written by ``doc/plots/make_plots.py`` (``make plots``). The two phases lie on top of each
+   other. The ECG range and the other corners have no curve yet, because their frozen
+   operating point is still open.
+
 Using the output
 ----------------
 
