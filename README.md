@@ -27,29 +27,36 @@ which sets the high-pass corner.
 
 ## Results
 
-The figures below are schematic figures (no part of the circuit is drawn yet) from
-`signoff run signoff/dilvox.toml` on 2026-12-23, at the corner named. Each row is a row of the
+The figures below are schematic figures (no part of the circuit is drawn yet), each from
+`signoff sim signoff/dilvox.toml BENCH --corner CORNER --samples 0` on 2026-12-24 at the corner
+named, with the cells of the commit that carries this table. Each row is a row of the
 specification's limits, or of the project's own where it says so. Open rows are listed, with
-their reasons, in `signoff/pending`.
+their reasons, in `signoff/pending`, and CI's `signoff run` decides every row.
 
 | Figure | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Gain at 40 Hz, chopped transient (dB) | 39.0 to 40.5 | 39.64 | no value | 39.72 | met at tt, open at ss_cold |
+| Gain at 40 Hz, chopped transient (dB) | 39.0 to 40.5 | 39.64 | 39.53 | 39.72 | met |
 | Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.01 | no value | no value | open |
 | High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.537 | no value | no value | open |
 | Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 140 | no value | no value | open |
 | ECG response, frozen | see limits | no value | no value | no value | open |
 | Input-referred noise, EEG (uVrms) | 0.8 | no value | no value | no value | open |
 | Supply current, drivers included (uA) | 24 | 5.45 | | | met |
-| Input impedance (Mohm) | 3 | 4.11 | 32.9 | 4.70 | met |
-| Output settled when the Zin window opens (%, own row) | 2 | 8.1 | 2.5 | 6.1 | open |
-| Residual offset, 10 samples at 0 and 70 C (uV) | 15 | | 4.2 to 271 | | open |
-| Output CM error 3 ms after power-up (mV) | 50 | 172 | 537 | 7.5 | open |
-| Differential output 3 ms after power-up (mV) | 50 | 1e-6 | 1e-7 | 2e-6 | met |
-| Phase margins (main, common mode, servo) | 55 deg | no value (bench fault) | no value | no value | open |
+| Input impedance (Mohm) | 3 | 4.11 | 3.63 | 4.70 | met |
+| Output settled when the Zin window opens (%, own row) | 2 | 11.2 | 13.6 | 6.1 | open, out of reach as written |
+| Residual offset, 10 samples at 0 and 70 C (uV) | 15 | 0.24 (nominal) | no value | | open |
+| Output held by the preset servo (uV, own row) | 15 | 2.8 | | | open at ss_cold and ff_hot |
+| Output CM error 3 ms after power-up (mV) | 50 | 21.4 | 8.0 | 8.5 | met |
+| Differential output 3 ms after power-up (mV) | 50 | 1e-4 | 1e-7 | 2e-7 | met |
+| Phase margin, gain loop, EEG (deg) | 55 | 90 | no value | no value | open (ECG no value) |
+| Phase margin, common-mode loops, EEG (deg) | 55 | 115 and 87 | no value | no value | open (ECG no value) |
+| Phase margin, servo loop, EEG (deg) | 55 | 90 | no value | no value | open (ECG no value) |
 
-"No value" means that the bench ran but its .op failed, so the run gave no figure
-(doc/failures/nodeset_lost.rst).
+"No value" means that the bench ran but its frozen .op did not reach the running state, so the
+run gave no figure (doc/failures/nodeset_lost.rst). The settling row asks a single-pole ECG
+response for a low-pass corner above the 300 Hz that lp_ecg allows, so it stays open as written.
+
+![EEG response at tt](doc/plots/response_eeg.png)
 
 ## Ports
 
