@@ -9,11 +9,12 @@ Vrst rst 0 0
 Vrange range 0 {range_level}
 
 * With the clock held the reset synchroniser is bistable, and ngspice keeps .nodeset only
-* when its first Newton pass converges. released.inc gives that pass a whole starting point
-* in the released state.
+* while its first Newton pass runs. released.inc names the released operating point of each
+* corner, range and clock level, and the first pass gets enough iterations to converge from it.
 .include released.inc
+.option itl1=5000
 
-* Short spice3 gmin stepping fails fast here, and ngspice then finds the .op by its transient
-* fallback, which starts from the nodesets and so keeps the synchroniser released. Dynamic
-* gmin stepping would converge instead, but from zero, with the synchroniser set.
+* If the first pass still fails, short spice3 gmin stepping fails fast and ngspice falls back
+* to its transient .op, which starts from the nodesets and so keeps the synchroniser released.
+* Dynamic gmin stepping would converge instead, but from zero, with the synchroniser set.
 .option gminsteps=3 gminfactor=10

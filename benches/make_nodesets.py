@@ -1,106 +1,252 @@
 """Writes benches/released.inc: python3 benches/make_nodesets.py
 
-ngspice honours .nodeset only when its first Newton pass converges, and gmin stepping starts
-again from zero. With the clock held, the reset synchroniser is bistable, so the frozen
-benches give the first pass a full starting point: the node voltages of a typical-corner .op
-(which, with the clock held, lands with the synchroniser set), with the logic's taken from the
-end of a short transient in which rst is released, two clock edges pass and clk then stays at
-the held level. Voltages near the supply or its middle are written relative to vdd so that
-the same file serves every corner. The nodesets only start the solution; gates.inc fails any run that
-lands elsewhere."""
+The frozen benches name the released state with .nodeset, and ngspice keeps a nodeset only
+while its first Newton pass runs. That pass converges only from close to the solution, so we
+write the released operating point itself, for every corner, range and held clock level, and
+the bench picks its own.
+
+The typical point of each range starts from a typical .op (which, with the clock held, lands
+with the synchroniser set) with the logic taken from the end of a short transient in which
+rst is released. The other corners are reached by continuation. The kit's continuous models
+move from typical to the corner with corner_factor, so corner_factor and vdd are stepped
+together at 27 C and the temperature is stepped after them, each .op starting from the one
+before. A point counts only if its first Newton pass converged (no fallback notes in its log)
+with the synchroniser released and the output common mode at vdd/2.
+
+Below about 22 C the first pass fails at ss even for small steps, because the servo's nodes
+carry only leakage. The ss_cold values are then the last point reached, and the bench falls
+back to its transient .op from there."""
 
 import os
 import re
 import subprocess
+import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from itertools import count
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-SUPPLY = 1.8
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+STANDARD_CELLS = COMBINED.parent.parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+# sign-off corners: fet, resistor and capacitor parameters, rescap file, supply, temperature
+CORNERS = {
+    "tt": ("tt", "nom", "nom", "res_typical__cap_typical", 1.8, 27),
+    "ss_cold": ("ss", "high", "high", "res_high__cap_high", 1.62, 0),
+    "ff_hot": ("ff", "low", "low", "res_low__cap_low", 1.98, 70),
+}
+RANGES = ("eeg", "ecg")
+CLOCK_LEVELS = (1, 0)
+
+# first-pass iterations, as in frozen.inc
+NEWTON_ITERATIONS = 5000
+SMALLEST_STEP = 1 / 64
 
 # nodes that the bench drives
 SOURCES = {"time", "clk_src", "clk", "rst", "range", "vdd", "cm", "sigp", "ibias"}
 
-DECK = """* starting point for the frozen benches' nodesets
-.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HEADER = """* {title}
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor={corner_factor:.6g} process_mc_factor=1 mismatch_factor=1
+.include {combined}/continuous/parameters_fet_{fet}.spice
+.include {combined}/continuous/parameters_res_{res}.spice
+.include {combined}/continuous/parameters_cap_{cap}.spice
+.include {combined}/continuous/models_global.spice
+.include {combined}/continuous/models_fet.spice
+.include {combined}/continuous/models_bjt.spice
+.include {combined}/continuous/models_diodes.spice
+.include {combined}/continuous/models_resistors.spice
+.include {combined}/continuous/models_capacitors.spice
+.include {combined}/corners/{fet}.spice
+.include {combined}/corners/{fet}/specialized_cells.spice
+.include {combined}/rescap/{rescap}.spice
+.include {combined}/rescap/{rescap}__lin.spice
+.include {standard_cells}
 {cells}
 .include {benches}/dut.inc
-.temp 27
+.temp {temp:.6g}
 .option gmin=1e-15
-.param vdd={supply} ibias=250n
+.param vdd={vdd:.6g} ibias=250n
 Vdd vdd 0 {{vdd}}
 Ibias vdd ibias {{ibias}}
-Vclk clk_src 0 dc {level} pwl(0 0 20u 0 20.1u {{vdd}} 30u {{vdd}} 30.1u 0 40u 0 40.1u {{vdd}} 50u {{vdd}} 50.1u 0 60u 0 60.1u {{vdd}} 70u {{vdd}} 70.1u {level})
-Vrst rst 0 dc 0 pwl(0 {{vdd}} 10u {{vdd}} 10.1u 0)
-Vrange range 0 0
+Vrange range 0 {range_level}
 Vsig sigp cm dc 0
+"""
+
+# typical .op and the logic after a release, as in the first version of this script
+SEED = """Vclk clk_src 0 dc {level} pwl(0 0 20u 0 20.1u {{vdd}} 30u {{vdd}} 30.1u 0 40u 0 40.1u {{vdd}} 50u {{vdd}} 50.1u 0 60u 0 60.1u {{vdd}} 70u {{vdd}} 70.1u {level})
+Vrst rst 0 dc 0 pwl(0 {{vdd}} 10u {{vdd}} 10.1u 0)
 .control
 set filetype=ascii
 op
-print all > {dump}.op
+write op.raw all
 tran 0.1u 100u
-write {dump} all
+write tran.raw all
+.endc
+.end
+"""
+
+OPERATING_POINT = """Vclk clk_src 0 {level}
+Vrst rst 0 0
+.option gminsteps=3 gminfactor=10 itl1={iterations}
+{nodesets}
+.control
+set filetype=ascii
+* A failed first pass is a failed point here, so the transient fallback is kept short.
+optran 1 1 1 10n 20n 0
+op
+write op.raw all
 .endc
 .end
 """
 
 
-def level(value):
-    """The nodeset of one node, relative to vdd where it sits near vdd or vdd/2."""
-    if abs(value - SUPPLY / 2) < 0.15:
-        return f"{{vdd / 2 {'-' if value < SUPPLY / 2 else '+'} {abs(value - SUPPLY / 2):.4f}}}"
-    if value > SUPPLY / 2:
-        return f"{{vdd - {max(SUPPLY - value, 0):.4f}}}"
-    return f"{max(value, 0):.4f}"
+class Point:
+    """One operating point: corner files, corner_factor, supply, temperature, range, clock."""
+
+    def __init__(self, corner, range_name, level, fraction=1.0, supply=None, temp=None):
+        self.corner, self.range_name, self.level, self.fraction = corner, range_name, level, fraction
+        self.supply = CORNERS[corner][4] if supply is None else supply
+        self.temp = CORNERS[corner][5] if temp is None else temp
+
+    def deck(self, title, body):
+        fet, res, cap, rescap = CORNERS[self.corner][:4]
+        cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp"))
+                          if path.name not in ("dilvox.sp", "modulator.sp"))
+        range_level = self.supply if self.range_name == "ecg" else 0
+        return HEADER.format(title=title, corner_factor=self.fraction, combined=COMBINED, fet=fet, res=res,
+                             cap=cap, rescap=rescap, standard_cells=STANDARD_CELLS, cells=cells, benches=HERE,
+                             temp=self.temp, vdd=self.supply, range_level=range_level) + body
+
+    def __str__(self):
+        return (f"{self.corner} files, corner_factor {self.fraction:.4g}, {self.supply:.4g} V, {self.temp:.4g} C, "
+                f"{self.range_name}, clk {self.level}")
 
 
-def last_point(text):
-    """The values of an ngspice ASCII raw file at its last time point, by vector name."""
-    header, _, body = text.partition("\nValues:\n")
+def voltages(path):
+    """Node voltages at the last point of an ngspice ASCII raw file, by node name."""
+    header, _, body = path.read_text().partition("\nValues:\n")
     names = re.findall(r"(?m)^\t\d+\t(\S+)\t", header)
     words = body.split()
     row = words[len(words) - (len(names) + 1):]
     if not names or len(words) % (len(names) + 1) or not row[0].isdigit():
-        raise SystemExit("the transient's raw file can't be read")
-    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): float(word) for name, word in zip(names, row[1:])}
-
-
-def solve(level):
-    """Node voltages of the released state with clk held at level (volts)."""
-    cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp")) if path.name not in ("dilvox.sp", "modulator.sp"))
-    with tempfile.TemporaryDirectory() as folder:
-        dump = Path(folder) / "nodes.raw"
-        deck = Path(folder) / "op.sp"
-        text = DECK.format(pdk=PDK, cells=cells, benches=HERE, supply=SUPPLY, dump=dump, level=level)
-        deck.write_text(text)
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True, capture_output=True, timeout=900)
-        found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", dump.with_suffix(".raw.op").read_text())}
-        released = last_point(dump.read_text())
-    # analog nodes from the .op, which is a solution; the logic from the transient
-    found |= {name: value for name, value in released.items() if name.startswith("xdut.xctrl.") or name in ("xdut.rsti", "xdut.rstib")}
-    if found.get("xdut.rsti", SUPPLY) > SUPPLY / 2:
-        raise SystemExit(f"with clk at {level} V the transient ended with the synchroniser still in reset")
+        raise SystemExit(f"{path} can't be read")
+    found = {}
+    for name, word in zip(names, row[1:]):
+        match = re.fullmatch(r"v\((.*)\)", name.lower())
+        # device-internal nodes can't carry a nodeset
+        if match and not match.group(1).startswith("m.") and match.group(1) not in SOURCES:
+            found[match.group(1)] = float(word)
     return found
 
 
+FOLDERS = count()
+
+
+def run(deck, scratch):
+    folder = Path(scratch) / str(next(FOLDERS))
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    return folder, result.stdout + result.stderr
+
+
+def seed(range_name, level, scratch):
+    """A starting point for the typical point in one range with clk held at level."""
+    point = Point("tt", range_name, level)
+    folder, _ = run(point.deck("typical .op and release", SEED.format(level=level * point.supply)), scratch)
+    found = voltages(folder / "op.raw")
+    released = voltages(folder / "tran.raw")
+    found |= {name: value for name, value in released.items() if name.startswith("xdut.xctrl.") or name in ("xdut.rsti", "xdut.rstib")}
+    if found["xdut.rsti"] > point.supply / 2:
+        raise SystemExit(f"with clk at {level} the transient ended with the synchroniser still in reset; see {folder}")
+    return found
+
+
+def solve(point, start, scratch):
+    """The released operating point from the given start, or None if the first pass fails."""
+    nodesets = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in start.items())
+    body = OPERATING_POINT.format(level=point.level * point.supply, iterations=NEWTON_ITERATIONS, nodesets=nodesets)
+    folder, log = run(point.deck(f"released operating point, {point}", body), scratch)
+    if "gmin stepping" in log or "Transient op" in log or not (folder / "op.raw").exists():
+        return None
+    found = voltages(folder / "op.raw")
+    if found["xdut.rsti"] > point.supply / 2 or abs(found["outp"] + found["outn"] - point.supply) > 0.4:
+        return None
+    return found
+
+
+def continuation(corner, range_name, level, start, scratch):
+    """Steps from the typical point to the corner, models and supply first, then temperature.
+    Returns the last point reached."""
+    supply, temp = CORNERS[corner][4:]
+    typical_supply, typical_temp = CORNERS["tt"][4:]
+    legs = [lambda share: Point(corner, range_name, level, share, typical_supply + share * (supply - typical_supply), typical_temp),
+            lambda share: Point(corner, range_name, level, 1.0, supply, typical_temp + share * (temp - typical_temp))]
+    found = start
+    for leg in legs:
+        share, step = 0.0, 0.25
+        while share < 1:
+            step = min(step, 1 - share)
+            result = solve(leg(share + step), found, scratch)
+            if result is None:
+                step /= 2
+                if step < SMALLEST_STEP:
+                    print(f"  stopped at {leg(share)}", flush=True)
+                    return found
+                continue
+            share, found, step = share + step, result, step * 2
+        print(f"  reached {leg(1)}", flush=True)
+    return found
+
+
+def typical(range_name, level, scratch):
+    point = Point("tt", range_name, level)
+    found = solve(point, seed(range_name, level, scratch), scratch)
+    if found is None:
+        raise SystemExit(f"{point} did not converge from its seed")
+    return found
+
+
+def choice(values):
+    """A nodeset value that picks the run's corner (by vdd), range and clock level."""
+    def pick(corner, range_name):
+        high, low = values[corner, range_name, 1], values[corner, range_name, 0]
+        return f"{high:.6g}" if abs(high - low) < 1e-5 else f"(clock_high > 0.5 ? {high:.6g} : {low:.6g})"
+
+    def by_range(corner):
+        eeg, ecg = pick(corner, "eeg"), pick(corner, "ecg")
+        return eeg if eeg == ecg else f"(range_level > vdd / 2 ? {ecg} : {eeg})"
+
+    typical, slow, fast = by_range("tt"), by_range("ss_cold"), by_range("ff_hot")
+    if typical == slow == fast:
+        return f"{{{typical}}}" if "?" in typical else typical
+    return f"{{vdd < 1.71 ? {slow} : vdd > 1.89 ? {fast} : {typical}}}"
+
+
 def main():
-    high, low = solve(SUPPLY), solve(0)
-    lines = ["* Starting point of the frozen .op, written by benches/make_nodesets.py; do not edit",
-             "* clock_high selects the state with clk held high (1) or low (0)"]
-    for name in high:
-        if "#branch" in name or name.startswith(("m.", "@", "i(")) or name in SOURCES or name not in low:
-            continue
-        if abs(high[name] - low[name]) < 1e-3:
-            lines.append(f".nodeset v({name})={level(high[name])}")
-        else:
-            lines.append(f".nodeset v({name})={{clock_high * ({level(high[name]).strip('{}')}) + (1 - clock_high) * ({level(low[name]).strip('{}')})}}")
+    with tempfile.TemporaryDirectory() as scratch:
+        # two ngspice runs at a time
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            seeds = [("tt", range_name, level) for range_name in RANGES for level in CLOCK_LEVELS]
+            points = dict(zip(seeds, pool.map(lambda case: typical(*case[1:], scratch), seeds)))
+            cases = [(corner, range_name, level) for corner in CORNERS if corner != "tt"
+                     for range_name in RANGES for level in CLOCK_LEVELS]
+            for case, found in zip(cases, pool.map(
+                    lambda case: continuation(*case, points["tt", case[1], case[2]], scratch), cases)):
+                points[case] = found
+
+    names = [name for name in points["tt", "eeg", 1] if all(name in found for found in points.values())]
+    lines = ["* Released operating point of the frozen benches, written by benches/make_nodesets.py; do not edit",
+             "* Each value is picked by corner (from vdd), by range_level and by clock_high."]
+    for name in names:
+        lines.append(f".nodeset v({name})={choice({case: found[name] for case, found in points.items()})}")
     (HERE / "released.inc").write_text("\n".join(lines) + "\n")
-    print(f"{len(lines) - 2} nodesets in {HERE / 'released.inc'}")
+    print(f"{len(names)} nodesets in {HERE / 'released.inc'}")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

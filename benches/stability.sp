@@ -48,16 +48,17 @@ op
 let supply = v(vdd)
 set supply_level = $&supply
 
-foreach range_level 0 $supply_level
+* range_level moves the range pin and picks the nodesets of that range
+foreach range_now 0 $supply_level
   foreach clock_level 1 0
+    alterparam range_level = $range_now
     alterparam clock_high = $clock_level
     reset
-    alter vrange dc = $range_level
     op
     * The transient fallback of the first .op can end in the false state of the common-mode
     * loops; a second .op started from it converges directly to the real one.
     op
-    echo frozen phase with clk = $clock_level and range = $range_level
+    echo frozen phase with clk = $clock_level and range = $range_now
     .include gates.inc
 
     * gain loop

@@ -16,3 +16,28 @@ the synchroniser released. ``benches/released.inc``, written by ``benches/make_n
 gives that start for both clock levels. signoff notes each .op that converged this way, and
 ``gates.inc`` stops any frozen run whose synchroniser is not released, so no figure is read off
 a circuit in reset.
+
+The first pass itself fails because the nodesets were not a solution. The analog values came
+from a typical .op in reset, and the servo's nodes carry only leakage, so Newton steps from a
+distant start take them volts away and the pass stops on a singular matrix in the xhigh_po
+chains. Started from the released operating point of its own corner, range and clock level,
+the pass converges, although it needs a few hundred iterations, so ``frozen.inc`` sets
+``itl1=5000``. ``make_nodesets.py`` now writes that point for each case, and each nodeset
+picks its value from vdd, ``range_level`` and ``clock_high``.
+
+The generator reaches ff_hot and ss by continuation from typical (corner_factor and vdd at
+27 C, then temperature). At ss the first pass stops converging below about 22 C, where the
+servo's leakage paths become too weak, so the ss_cold values are the coldest point reached.
+There the first .op of each phase still ends in the transient .op, and the second .op of
+``ac.inc`` then converges in its first pass. The table lists the first .op of each phase.
+
+=========  =====  ====================================
+Corner     Range  First .op of each frozen phase
+=========  =====  ====================================
+tt         EEG    first Newton pass
+tt         ECG    first Newton pass
+ff_hot     EEG    first Newton pass
+ff_hot     ECG    first Newton pass
+ss_cold    EEG    transient .op, second .op converges
+ss_cold    ECG    transient .op, second .op converges
+=========  =====  ====================================
