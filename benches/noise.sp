@@ -2,6 +2,11 @@
 .param vdd=1.8 ibias=250n range_level=0
 .include dut.inc
 .include frozen.inc
+* ngspice's .noise sets the circuit up again with internal source and drain nodes on every MOS
+* whose model has tnoimod=1, which no .nodeset names; its own .op then missed the released
+* state in the clk-high phase. A 1e15 ohm shunt from every node to ground (noiseless in ngspice,
+* at most 2 fA at these levels, below the junction gmin's share) lets that .op converge directly.
+.option rshunt=1e15
 Vsig sigp cm dc 0 ac 1
 
 .control
@@ -13,8 +18,6 @@ op
 * loops; a second .op started from it converges directly to the real one.
 op
 .include gates.inc
-* an ac run first, so that the noise's own .op starts from this solution
-ac lin 1 10 10
 noise v(outp, outn) vsig dec 20 0.1 20k 1
 setplot previous
 write noise_ph1.raw all
@@ -26,7 +29,6 @@ op
 op
 .include gates.inc
 set supply_level = $&supply
-ac lin 1 10 10
 noise v(outp, outn) vsig dec 20 0.1 20k 1
 setplot previous
 write noise_ph2.raw all

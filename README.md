@@ -36,25 +36,35 @@ their reasons, in `signoff/pending`, and CI's `signoff run` decides every row.
 | Figure | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | Gain at 40 Hz, chopped transient (dB) | 39.0 to 40.5 | 39.64 | 39.53 | 39.72 | met |
-| Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.01 | no value | no value | open |
-| High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.537 | no value | no value | open |
-| Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 140 | no value | no value | open |
-| ECG response, frozen | see limits | no value | no value | no value | open |
-| Input-referred noise, EEG (uVrms) | 0.8 | no value | no value | no value | open |
+| Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.01 | 40.00 | 40.03 | met |
+| High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.537 | 0.365 | 0.727 | open at ff_hot |
+| Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 140 | 125 | 155 | met |
+| Midband gain, ECG, frozen (dB) | 39.7 to 40.3 | 40.00 | 40.00 | 40.00 | met |
+| High-pass corner, ECG, frozen (Hz) | 0.035 to 0.065 | 0.0538 | 0.0365 | 0.0726 | open at ff_hot |
+| Low-pass corner, ECG, frozen (Hz) | 150 to 300 | 209 | 187 | 233 | met |
+| Input-referred noise, EEG (uVrms) | 0.8 | 0.533 | no value | 0.581 | open at ss_cold |
+| Noise efficiency factor (stretch) | 8 | 6.03 | | | met |
 | Supply current, drivers included (uA) | 24 | 5.45 | | | met |
 | Input impedance (Mohm) | 3 | 4.11 | 3.63 | 4.70 | met |
 | Output settled when the Zin window opens (%, own row) | 2 | 11.2 | 13.6 | 6.1 | open, out of reach as written |
-| Residual offset, 10 samples at 0 and 70 C (uV) | 15 | 0.24 (nominal) | no value | | open |
-| Output held by the preset servo (uV, own row) | 15 | 2.8 | | | open at ss_cold and ff_hot |
+| Residual offset, mismatch samples at 0 and 70 C (uV) | 15 | 0.14 (nominal) | 3.2 and 22.8 at 0 C; no value at 70 C | | open |
+| Output held by the preset servo (uV, own row) | 15 | 2.8 | 1079 | 2.9 | open at ss_cold |
 | Output CM error 3 ms after power-up (mV) | 50 | 21.4 | 8.0 | 8.5 | met |
 | Differential output 3 ms after power-up (mV) | 50 | 1e-4 | 1e-7 | 2e-7 | met |
-| Phase margin, gain loop, EEG (deg) | 55 | 90 | no value | no value | open (ECG no value) |
-| Phase margin, common-mode loops, EEG (deg) | 55 | 115 and 87 | no value | no value | open (ECG no value) |
-| Phase margin, servo loop, EEG (deg) | 55 | 90 | no value | no value | open (ECG no value) |
+| Phase margin, gain loop, both ranges and phases (deg) | 55 | 90.0 | 90.2 | 89.7 | met |
+| Phase margin, common-mode loops (deg) | 55 | 86.7 to 114.7 | 87.2 to 113.6 | 88.0 to 115.0 | met |
+| Phase margin, servo loop, both ranges (deg) | 55 | 89.8 | 89.9 | 89.6 | met |
 
-"No value" means that the bench ran but its frozen .op did not reach the running state, so the
-run gave no figure (doc/failures/nodeset_lost.rst). The settling row asks a single-pole ECG
-response for a low-pass corner above the 300 Hz that lp_ecg allows, so it stays open as written.
+Each figure of a range of runs is the worst of that corner's runs, or the span where it says
+"to". The noise run at ss_cold gives no figure: the .op inside ngspice's .noise still misses
+the released state there (doc/failures/noise_op_internal_nodes.rst). The common-mode margins
+cover the first-stage and integrator loops; the servo's own two common-mode loops (its
+integrator's CMFB and its Gm output loop) have no probe yet, and that row does not cover them. The offset figures at ss_cold are
+two mismatch samples at 0 C (`--samples 2 --at temp=0,70`); at 70 C the .op that starts the
+search for the servo's operating point misses the released state and the run stops (see
+`signoff/pending`). The settling
+row asks a single-pole ECG response for a low-pass corner above the 300 Hz that lp_ecg allows,
+so it stays open as written.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
