@@ -22,3 +22,5 @@ Vrange range 0 {range_level}
 + v(xdut.xp)={vdd / 2} v(xdut.xn)={vdd / 2} v(xdut.yp)={vdd / 2} v(xdut.yn)={vdd / 2}
 + v(xdut.vsp)={servo_cm + preset / 2} v(xdut.vsn)={servo_cm - preset / 2}
 + v(xdut.xservo.vgp)={servo_ground} v(xdut.xservo.vgn)={servo_ground}
+* the reset synchroniser released, as it stays once the circuit runs
++ v(xdut.xctrl.sync1)=0 v(xdut.xctrl.sync2)=0 v(xdut.rsti)=0 v(xdut.rstib)={vdd}

@@ -106,11 +106,13 @@ Second review
        leakage over gm_s). A bench that releases the servo from reset and stops 7 ms later
        sees about 1.4% of that error, since the EEG servo time constant is 318 ms.
      - high
-     - The offset bench starts each sample at the servo's chopped equilibrium, found by a
-       bounded search on the servo's stored state. The servo's offset is budgeted inside the
-       1.5 mV allowed at the output.
-     - ``offset`` (locked row, ten samples at ss_cold, 0 and 70 C), which prints the servo's
-       remaining drift rate.
+     - The offset bench starts each sample at the servo's chopped equilibrium: four short
+       chopped runs measure how fast the servo moves at two presets near its null, and the
+       measured run starts where it stands still. The servo's own null does not fit the
+       1.5 mV allowed at the output yet: its Gm pair and loads spread it by about 1.9 mV
+       (doc/failures/servo_null.rst), so the row is open.
+     - ``offset`` (locked row, ten samples at ss_cold, 0 and 70 C), which prints the servo
+       output at the window's start and end.
    * - 11
      - The chopped OTA offset current integrated on Cm leaves a triangle of about 10 mV
        peak-to-peak at the output. A converter sampling once a period aliases it or reads it
