@@ -1,11 +1,11 @@
 * Search for the servo's chopped operating point: four short chopped runs before the measured one
-* In chopped operation the servo integrates the mean output against its own null (its Gm
-* offset, the divider's mismatch and the leakage at its virtual grounds) and stands still where
-* the two are equal. The frozen .op gives only the common-mode levels: with mismatch its first
+* In chopped operation the servo integrates the mean output against its own null (the offsets
+* of its Gm pair and loads, and the leakage at its virtual grounds) and stands still where the
+* two are equal. The frozen .op gives only the common-mode levels: with mismatch its first
 * pass often fails, and the state that ngspice's fallback then reaches holds the servo at a
 * false null. So the search measures the null in chopped operation:
-* - two runs at presets 0 and 0.1 V give the slope of mean output against preset (the main
-*   loop is linear over this range), and the preset that puts the mean output at zero;
+* - two runs at presets 0 and 0.1 V give the slope of mean output against preset, taken as
+*   linear over this range, and the preset that puts the mean output at zero;
 * - two runs there, 20 mV of preset apart, measure how fast the servo output moves after
 *   settling. Within a few tens of mV of the null the Gm pair is linear, so the rate is linear
 *   in the mean output, and its zero is the null.

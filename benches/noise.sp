@@ -5,7 +5,7 @@
 * ngspice's .noise sets the circuit up again with internal source and drain nodes on every MOS
 * whose model has tnoimod=1, which no .nodeset names; its own .op then missed the released
 * state in the clk-high phase. A 1e15 ohm shunt from every node to ground (noiseless in ngspice,
-* at most 2 fA at these levels, below the junction gmin's share) lets that .op converge directly.
+* at most 2 fA at these levels, as much as the junctions' gmin of 1e-15 S already carries) lets that .op converge directly.
 .option rshunt=1e15
 Vsig sigp cm dc 0 ac 1
 

@@ -19,7 +19,7 @@ Cause
 Fix
   The noise bench sets ``.option rshunt=1e15``: a 1e15 ohm conductance from every node to
   ground, which ngspice adds to the matrix without a noise source. At these node levels it
-  carries at most 2 fA, below what the junctions' gmin of 1e-15 S already carries. With it the
+  carries at most 2 fA, as much as the junctions' gmin of 1e-15 S already carries. With it the
   .op inside ``noise`` converges directly at tt and at ff_hot (0.533 and 0.581 uVrms, runs of
   ``signoff sim signoff/dilvox.toml noise --corner C --samples 0`` on 2026-12-24).
   The clk-low phase, whose .op converged without the shunt too, gives the same estimate

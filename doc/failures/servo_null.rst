@@ -14,7 +14,10 @@ Cause
   started there gave 5.3, 5.0, 2.6, 17.1, 6.6 and 49 uV (``signoff sim signoff/dilvox.toml
   offset --corner ss_cold --samples 6 --at temp=0`` on 2026-12-24). Where the null is small, the measured offset sits about 0.4 mV (output)
   from it, which is how closely the search finds the null. The spread of about 2 mV is more
-  than the 1.5 mV that the limit leaves.
+  than the 1.5 mV that the limit leaves. CI's whole run of the same day, ten samples at each
+  temperature, adds two samples at 0 C whose nulls are 70 and -39 mV (781 and 433 uV), far
+  outside what the thresholds explain and outside the Gm's linear range; they are not traced
+  yet.
 
   Which devices set it was measured at tt without mismatch, by putting 1 mV in series with one
   gate at a time and finding the null again with the same search:

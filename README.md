@@ -46,8 +46,8 @@ their reasons, in `signoff/pending`, and CI's `signoff run` decides every row.
 | Noise efficiency factor (stretch) | 8 | 6.03 | | | met |
 | Supply current, drivers included (uA) | 24 | 5.45 | | | met |
 | Input impedance (Mohm) | 3 | 4.11 | 3.63 | 4.70 | met |
-| Output settled when the Zin window opens (%, own row) | 2 | 11.2 | 13.6 | 6.1 | open, out of reach as written |
-| Residual offset, mismatch samples at 0 and 70 C (uV) | 15 | 0.04 (nominal) | 2.6 to 49 at 0 C; no value at 70 C | | open |
+| Output settled when the Zin window opens (%, own row) | 2 | 11.2 | 13.6 | 9.3 | open, out of reach as written |
+| Residual offset, mismatch samples at 0 and 70 C (uV) | 15 | 0.04 (nominal) | 2.4 to 781 at 0 C; 0.35 to 132 at 70 C (6 of 10) | | open |
 | Output held by the preset servo (uV, own row) | 15 | 2.0 | no value | 2.0 | open at ss_cold |
 | Output CM error 3 ms after power-up (mV) | 50 | 21.4 | 8.0 | 8.5 | met |
 | Differential output 3 ms after power-up (mV) | 50 | 1e-4 | 1e-7 | 2e-7 | met |
@@ -59,11 +59,12 @@ Each figure of a range of runs is the worst of that corner's runs, or the span w
 "to". The noise run at ss_cold gives no figure: the .op inside ngspice's .noise still misses
 the released state there (doc/failures/noise_op_internal_nodes.rst). The common-mode margins
 cover the first-stage and integrator loops; the servo's own two common-mode loops (its
-integrator's CMFB and its Gm output loop) have no probe yet, and that row does not cover them. The offset figures at ss_cold are
-six mismatch samples at 0 C (`--samples 6 --at temp=0`),
-each started at the servo's chopped equilibrium; the servo's own null sets them
-(doc/failures/servo_null.rst). At 70 C the first .op stops on an error of the xhigh_po model
-in the OTA (see `signoff/pending`). The settling
+integrator's CMFB and its Gm output loop) have no probe yet, and that row does not cover them. The offset figures at ss_cold, and the
+settling figure at ff_hot, are from the whole `signoff run signoff/dilvox.toml` of CI on a
+clean clone on 2026-12-24: ten mismatch samples at each temperature, each started at the
+servo's chopped equilibrium, whose own null sets them (doc/failures/servo_null.rst). At 70 C
+four samples give no value: in three the first .op stops on an error of the xhigh_po model in
+the OTA, and in one the search finds no null (see `signoff/pending`). The settling
 row asks a single-pole ECG response for a low-pass corner above the 300 Hz that lp_ecg allows,
 so it stays open as written.
 
