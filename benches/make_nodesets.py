@@ -22,6 +22,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from itertools import count
 from pathlib import Path
@@ -31,12 +32,23 @@ ROOT = HERE.parent
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 STANDARD_CELLS = COMBINED.parent.parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
-# sign-off corners: fet, resistor and capacitor parameters, rescap file, supply, temperature
-CORNERS = {
-    "tt": ("tt", "nom", "nom", "res_typical__cap_typical", 1.8, 27),
-    "ss_cold": ("ss", "high", "high", "res_high__cap_high", 1.62, 0),
-    "ff_hot": ("ff", "low", "low", "res_low__cap_low", 1.98, 70),
-}
+
+
+def sign_off_corners():
+    """The sign-off corners of the locked limits, as fet, resistor and capacitor parameters,
+    rescap file, supply and temperature."""
+    limits = tomllib.loads((ROOT / "signoff" / "dilvox.limits.toml").read_text())
+    corners = {}
+    for corner in limits["corner"]:
+        res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
+        rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+        corners[corner["name"]] = (corner["process"], res, cap, rescap, corner["vdd"], corner["temp"])
+    if set(corners) != {"tt", "ss_cold", "ff_hot"}:
+        raise SystemExit(f"the locked limits name the corners {sorted(corners)}, and released.inc picks tt, ss_cold and ff_hot")
+    return corners
+
+
+CORNERS = sign_off_corners()
 RANGES = ("eeg", "ecg")
 CLOCK_LEVELS = (1, 0)
 
@@ -74,7 +86,7 @@ Vrange range 0 {range_level}
 Vsig sigp cm dc 0
 """
 
-# typical .op and the logic after a release, as in the first version of this script
+# typical .op, and the logic after rst is released on clk edges
 SEED = """Vclk clk_src 0 dc {level} pwl(0 0 20u 0 20.1u {{vdd}} 30u {{vdd}} 30.1u 0 40u 0 40.1u {{vdd}} 50u {{vdd}} 50.1u 0 60u 0 60.1u {{vdd}} 70u {{vdd}} 70.1u {level})
 Vrst rst 0 dc 0 pwl(0 {{vdd}} 10u {{vdd}} 10.1u 0)
 .control

@@ -58,8 +58,9 @@ The cell takes 100 nA from ip and 100 nA from vdd (the two tails).
 Measured
 --------
 
-Figures come from scratch runs, not part of the sign-off (cmfb_<corner>.sp for
-the DC figures, cmfb_ac_<corner>.sp for the phase lag). An ideal 100 nA source
+Figures come from scratch runs, not part of the sign-off and not committed, so they
+can't be rerun from the project (cmfb_<corner>.sp for the DC figures,
+cmfb_ac_<corner>.sp for the phase lag). An ideal 100 nA source
 feeds ip, ref is vdd/2, and a k = 1 mirror (pfet w=2 l=2 with its drain at
 vdd - 0.3 V) reads the ctrl current the way a controlled stage sees it. The CM
 gain is the change of the mirrored current with the input CM, taken over

@@ -41,3 +41,9 @@ ff_hot     ECG    first Newton pass
 ss_cold    EEG    transient .op, second .op converges
 ss_cold    ECG    transient .op, second .op converges
 =========  =====  ====================================
+
+The nodesets are those of the nominal circuit. With mismatch, six of the ten ff_hot samples of
+each frequency-response bench in CI's run of 2026-12-24 missed the released state in the first
+pass and ended with no gain (about -145 dB) or on the xhigh_po overflow, so those samples give
+no high-pass corner. Not fixed yet: a mismatch sample needs a start nearer its own solution,
+for example a short chopped transient from the nominal point before the frozen .op.
