@@ -10,4 +10,4 @@ Vrange range 0 {range_level}
 * The first-stage common-mode loop has a second, false solution with the cmfb tails below
 * ground, so the power-on .op is pointed at the real one.
 .nodeset v(xdut.xp)={vdd / 2} v(xdut.xn)={vdd / 2}
-+ v(xdut.xcmfb1.tail_p)=0.4 v(xdut.xcmfb1.tail_n)=0.4 v(xdut.xcmfb2.tail_p)=0.4 v(xdut.xcmfb2.tail_n)=0.4
++ v(xdut.xcore.xcmfb1.tail_p)=0.4 v(xdut.xcore.xcmfb1.tail_n)=0.4 v(xdut.xcmfb2.tail_p)=0.4 v(xdut.xcmfb2.tail_n)=0.4

@@ -1,5 +1,6 @@
 * Bench fixture: the amplifier with its electrodes, clock driver and converter loads
 .include ../cells/modulator.sp
+.include ../cells/dilvox_core.sp
 .include ../cells/dilvox.sp
 
 * electrodes, 10 kohm each, input common mode at vdd/2

@@ -125,7 +125,7 @@ class Point:
     def deck(self, title, body):
         fet, res, cap, rescap = CORNERS[self.corner][:4]
         cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp"))
-                          if path.name not in ("dilvox.sp", "modulator.sp"))
+                          if path.name not in ("dilvox.sp", "dilvox_core.sp", "modulator.sp"))
         range_level = self.supply if self.range_name == "ecg" else 0
         return HEADER.format(title=title, corner_factor=self.fraction, combined=COMBINED, fet=fet, res=res,
                              cap=cap, rescap=rescap, standard_cells=STANDARD_CELLS, cells=cells, benches=HERE,

@@ -1,6 +1,7 @@
 * Dilvox loop gains by Tian's double injection, choppers frozen
 .param vdd=1.8 ibias=250n range_level=0
 .include ../cells/modulator.sp
+.include ../cells/dilvox_core.sp
 .include frozen.inc
 
 * electrodes and clock driver as in the other benches
@@ -16,13 +17,12 @@ Xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 .subckt dilvox_probed vdd vss inp inn outp outn clk rst range ibias
 Xctrl clk rst range ph1 ph1b ph2 ph2b rsti rstib rng rngb vdd vss dilvox_ctrl
 Xbias ibias vocm vcmi in_ota1 in_ota2 ip_ota1 ip_ota2 ip_cmfb1 ip_cmfb2 ip_int in_srv ip_srv vdd vss bias
-Xmod inp inn vgp vgn fbp fbn vsp_load vsn_load vap van vcmi ph1 ph1b ph2 ph2b rsti vdd vss modulator
-Xota vgp vgn vap van xp xn cmc1_load in_ota1 in_ota2 ip_ota1 ip_ota2 vdd vss ota
-Xcmfb1 xp xn vocm cmc1 ip_cmfb1 vdd vss cmfb
+Xcore inp inn xp xn fbn fbp vsp_load vsn_load cmc1 cmc1_load vcmi vocm in_ota1 in_ota2 ip_ota1 ip_ota2
++ ip_cmfb1 ph1 ph1b ph2 ph2b rsti vdd vss dilvox_core
 Xchout xp xn yp yn ph1 ph1b ph2 ph2b vdd vss chopper
-Xint yp yn outp outn cmc2_load rsti rstib rng rngb ip_int vdd vss integrator
+Xint yp yn outn outp cmc2_load rsti rstib rng rngb ip_int vdd vss integrator
 Xcmfb2 outp outn vocm cmc2 ip_cmfb2 vdd vss cmfb
-Xservo outp outn vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss servo
+Xservo outn outp vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss servo
 
 * probes
 Vfp fbp outp dc 0 ac 0

@@ -5,20 +5,19 @@
 Xctrl clk rst range ph1 ph1b ph2 ph2b rsti rstib rng rngb vdd vss dilvox_ctrl
 Xbias ibias vocm vcmi in_ota1 in_ota2 ip_ota1 ip_ota2 ip_cmfb1 ip_cmfb2 ip_int in_srv ip_srv vdd vss bias
 
-* input modulator and capacitor network
-Xmod inp inn vgp vgn outp outn vsp vsn vap van vcmi ph1 ph1b ph2 ph2b rsti vdd vss modulator
-
-* first stage and its common mode
-Xota vgp vgn vap van xp xn cmc1 in_ota1 in_ota2 ip_ota1 ip_ota2 vdd vss ota
-Xcmfb1 xp xn vocm cmc1 ip_cmfb1 vdd vss cmfb
+* drawn core: modulator, capacitor network, OTA and first-stage CMFB
+* The integrator inverts, so outn is the output that falls as vgp rises, and CHfb takes it
+* to the vgp side. The gain is then +100 from inp to outp.
+Xcore inp inn xp xn outn outp vsp vsn cmc1 cmc1 vcmi vocm in_ota1 in_ota2 ip_ota1 ip_ota2
++ ip_cmfb1 ph1 ph1b ph2 ph2b rsti vdd vss dilvox_core
 
 * output demodulator and Miller integrator
 Xchout xp xn yp yn ph1 ph1b ph2 ph2b vdd vss chopper
-Xint yp yn outp outn cmc2 rsti rstib rng rngb ip_int vdd vss integrator
+Xint yp yn outn outp cmc2 rsti rstib rng rngb ip_int vdd vss integrator
 Xcmfb2 outp outn vocm cmc2 ip_cmfb2 vdd vss cmfb
 
 * DC servo
-Xservo outp outn vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss servo
+Xservo outn outp vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss servo
 
 * wire loads between blocks
 * The phase nets run to all four choppers, about 300 um each.

@@ -22,10 +22,11 @@ WINDOW_HZ = 1e3
 MIDBAND_HZ = 10.0
 MIDBAND_GAIN = (30.0, 300.0)
 
-# Devices whose noise the choppers move to 10 kHz, by path inside the amplifier instance.
+# Devices whose noise the choppers move to 10 kHz, by path inside the amplifier instance: the
+# whole drawn core (modulator, OTA and first-stage CMFB) and the bias branches that feed it.
 # The shared bias reference also feeds the second stage and the servo, so it is counted as
 # unchopped, which is the pessimistic side.
-CHOPPED = ("xota.", "xcmfb1.", "xmod.", "xbias.xsink_ota", "xbias.xsrc_ota", "xbias.xsrc_cmfb1")
+CHOPPED = ("xcore.", "xbias.xsink_ota", "xbias.xsrc_ota", "xbias.xsrc_cmfb1")
 
 
 class NoiseError(ValueError):

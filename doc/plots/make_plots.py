@@ -51,7 +51,7 @@ end
 
 def response():
     """Frequency and differential gain in dB of each frozen phase, clk high first."""
-    cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp")) if path.name not in ("dilvox.sp", "modulator.sp"))
+    cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp")) if path.name not in ("dilvox.sp", "dilvox_core.sp", "modulator.sp"))
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "response.sp"
         deck.write_text(DECK.format(pdk=PDK, cells=cells, benches=ROOT / "benches", folder=folder))

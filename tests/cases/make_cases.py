@@ -5,7 +5,7 @@ from pathlib import Path
 
 HERE = Path(__file__).parent
 GAIN = 100.0
-PHASE_DEVICE = "onoise.m.xdut.xota.xmain1.msky130_fd_pr__pfet_01v8"
+PHASE_DEVICE = "onoise.m.xdut.xcore.xota.xmain1.msky130_fd_pr__pfet_01v8"
 STAGE_DEVICE = "onoise.m.xdut.xint.xpair1.msky130_fd_pr__nfet_01v8"
 
 
