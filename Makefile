@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCHES := ac_eeg ac_ecg noise stability offset zin supply startup chopped servo_hold
 PYTHON ?= python3
 
-.PHONY: all setup test signoff $(BENCHES) cases plots nodesets
+.PHONY: all setup test signoff $(BENCHES) cases plots nodesets crossings
 
 all: signoff
 
@@ -36,3 +36,12 @@ plots:
 # the frozen benches' starting point, after any change to the cells
 nodesets:
 	$(PYTHON) benches/make_nodesets.py
+
+# the short benches once at the crossings of the ranges, outside CI (doc/crossings.rst)
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high ff_hot_low_supply_rc_high
+CROSSING_BENCHES := ac_eeg ac_ecg stability startup supply
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	  tail -n 20 build/crossings/$$bench.$$corner.log | grep -v '^Not a sign-off'; done; done

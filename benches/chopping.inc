@@ -1,9 +1,10 @@
 * Chopped set-up: rst high at power-on, released on the first clk edge, 20 cycles to settle
-.param period=100u t_release=50u edge=100n
+.param period=100u t_release=50u clock_start={t_release}
 .param t_open={t_release + 20 * period} t_close={t_open + 50 * period}
+.csparam check_from={t_release + 2 * period}
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
-Vclk clk_src 0 pulse(0 {vdd} {t_release} {edge} {edge} {period / 2 - edge} {period})
+.include clock.inc
 Vrst rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
 Vrange range 0 {range_level}
 

@@ -10,6 +10,10 @@ foreach net ph1 ph1b ph2 ph2b rsti rstib rng rngb
 end
 let gate_rail_mv = worst * 1000
 print gate_rail_mv
+
+* common mode of the OTA gates against their reference
+let gate_cm_mv = abs((v(xdut.xcore.vgp) + v(xdut.xcore.vgn)) / 2 - v(xdut.vcmi)) * 1000
+print gate_cm_mv
 if v(xdut.rsti) > supply / 2
   echo Error: the reset synchroniser is not in its released state
   quit

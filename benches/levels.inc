@@ -1,6 +1,14 @@
-* node levels at the start of the run
-.meas tran out_cm_start find par('(v(outp) + v(outn)) / 2') at=1n
-.meas tran out_dm_start find par('v(outp) - v(outn)') at=1n
-.meas tran stage_cm_start find par('(v(xdut.xp) + v(xdut.xn)) / 2') at=1n
-.meas tran servo_cm_start find par('(v(xdut.vsp) + v(xdut.vsn)) / 2') at=1n
-.meas tran servo_dm_start find par('v(xdut.vsp) - v(xdut.vsn)') at=1n
+* node levels at the start of the run, after a tran command
+let out_cm_now = (v(outp) + v(outn)) / 2
+let out_dm_now = v(outp) - v(outn)
+let stage_cm_now = (v(xdut.xp) + v(xdut.xn)) / 2
+let servo_cm_now = (v(xdut.vsp) + v(xdut.vsn)) / 2
+let servo_dm_now = v(xdut.vsp) - v(xdut.vsn)
+let gate_cm_now = (v(xdut.xcore.vgp) + v(xdut.xcore.vgn)) / 2
+let out_cm_start = out_cm_now[0]
+let out_dm_start = out_dm_now[0]
+let stage_cm_start = stage_cm_now[0]
+let servo_cm_start = servo_cm_now[0]
+let servo_dm_start = servo_dm_now[0]
+let gate_cm_start = gate_cm_now[0]
+print out_cm_start out_dm_start stage_cm_start servo_cm_start servo_dm_start gate_cm_start

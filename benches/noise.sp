@@ -34,8 +34,11 @@ setplot previous
 write noise_ph2.raw all
 
 * supply current of a short chopped run, for the NEF
-alter @vclk[pulse] = [ 0 $supply_level 50u 100n 100n 49.9u 100u ]
+alter @vclk[pulse] = [ 0 $supply_level 50u 1n 1n 49.999u 100u ]
 tran 0.5u 1.05m 0 2u
+let check_from = 0.25m
+let check_to = 1.05m
+.include released_check.inc
 meas tran supply_mean avg i(vdd) from=0.55m to=1.05m
 let itot_ua = -supply_mean * 1e6
 print itot_ua
