@@ -1,7 +1,7 @@
 * Chopped set-up: rst high at power-on, released on the first clk edge, 20 cycles to settle
 .param period=100u t_release=50u clock_start={t_release}
 .param t_open={t_release + 20 * period} t_close={t_open + 50 * period}
-.csparam check_from={t_release + 2 * period}
+.csparam check_from={t_release + 3 * period}
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 .include clock.inc

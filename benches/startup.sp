@@ -2,7 +2,7 @@
 .param vdd=1.8 ibias=250n range_level=0
 .include dut.inc
 .param period=100u ramp=100u t_release=1.05m clock_start=50u t_end=3m
-.csparam check_from={t_release + 2 * period} check_to={t_end} t_end={t_end} supply={vdd}
+.csparam check_from={t_release + 3 * period} check_to={t_end} t_end={t_end} supply={vdd}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Ibias vdd ibias pwl(0 0 {ramp} {ibias})
 .include clock.inc

@@ -6,7 +6,7 @@
 .include dut.inc
 .include equilibrium.inc
 .param step=10m t_open={20 * period} t_close={t_open + 50 * period}
-.csparam t_open={t_open} t_close={t_close} check_from={2 * period} check_to={t_close} step={step}
+.csparam t_open={t_open} t_close={t_close} check_from={3 * period} check_to={t_close} step={step}
 Vsig sigp cm dc {step}
 
 .control

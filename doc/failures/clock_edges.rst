@@ -18,6 +18,19 @@ pin its real edge. ngspice puts a breakpoint at each corner of the pulse and res
 short steps there, which is where the logic switches. PWL corners every 1 ns through the
 middle of a 100 ns edge resolve it too, at about twice the cost of the 1 ns edge.
 
+The 1 ns edge alone was not enough. In the chopped bench at tt, mismatch sample 1 (seed 1)
+still flipped both flops at 11.55 ms, on a rising edge, in the first 0.27 ns step after the
+pulse's breakpoint, before the buffered clock had moved. In the steps before it, the latch nodes
+of the kit flops alternated in sign from one step to the next by about 1e-6 V, which is the
+trapezoidal rule ringing on nodes with almost no capacitance (the kit's cell netlists carry no
+junction areas). ``xmu=0.4`` in the sign-off configuration's spice options damps that ringing.
+With it, the same run, and gear or PWL corners every 1 ns through a 100 ns edge, all stayed
+released to 11.62 ms. The chopped bench at tt then ran nominal and mismatch samples 1 to 3 for
+30 ms each with no flip and the same gain to 0.02 dB (``signoff sim signoff/dilvox.toml chopped
+--corner tt --samples 3``, 2026-12-24, about 8 minutes a run). We keep the 1 ns edge and
+``xmu=0.4``. PWL corners cost more than twice the run time, and gear was reported to avoid
+the flips only by chance.
+
 Every transient bench now includes ``benches/released_check.inc``, which stops the run with an
 error when rsti rises above half the supply after release, so such a run gives no figure.
 
