@@ -48,3 +48,8 @@ pulse, 1 ns edges, tt       20 ns               1.9 ns     199 s
 pulse, 100 ns edges, ss     2 us                0 ns       17.1 s
 pulse, 1 ns edges, ss       2 us                3.2 ns     29.3 s
 ==========================  ==================  =========  ==============
+
+Still open at ff_hot. In CI's run of 2026-12-24 on 92128ea the check stopped three runs at
+ff_hot, with rsti at 1.98 V: the chopped bench at 0.45 ms, the start-up bench at 2.1 ms (1.05 ms
+after release) and the NEF run of the noise bench at 0.9 ms. Every run at tt and ss_cold stayed
+released. The cause at ff_hot is not traced yet, and those rows are open.

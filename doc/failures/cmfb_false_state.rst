@@ -8,3 +8,11 @@ cmfb tail nodes (``frozen.inc``, ``chopping.inc``). The xhigh_po source degenera
 took for the cause has since been replaced by MOS stacks (``xhigh_po_overflow.rst``), and the
 chopped runs now reach their .op at every corner. The nodesets are kept, because no run has
 yet shown that the false state is gone.
+
+The false state that the benches still meet comes from the OTA gates. In the Zin bench at tt
+(``signoff sim signoff/dilvox.toml zin --corner tt --samples 0``, 2026-12-24) the .op ended with
+vgp at 0.91 V against vcmi = 0.32 V there, the input pair cut off, xp at 0.08 V and the outputs
+near 0.08 V. The pseudo-resistors carry about 18 aA, so nothing holds the gates' DC level and
+Newton may park them anywhere. A second .op started from that state reaches the real one,
+which is why ``ac.inc`` and the offset search run two. The fix belongs in the circuit, as gate
+bias elements of 1 to 10 Tohm, and is not landed yet (``ota_gate_bias`` in the open items).

@@ -27,46 +27,42 @@ which sets the high-pass corner.
 
 ## Results
 
-The figures below are schematic figures (no part of the circuit is drawn yet), each from
-`signoff sim signoff/dilvox.toml BENCH --corner CORNER --samples 0` on 2026-12-24 at the corner
-named, with the cells of the commit that carries this table. Each row is a row of the
-specification's limits, or of the project's own where it says so. Open rows are listed, with
-their reasons, in `signoff/pending`, and CI's `signoff run` decides every row.
+The figures below are schematic figures (no part of the circuit is drawn into the sign-off
+yet), all from CI's whole `signoff run signoff/dilvox.toml` on a clean clone of commit 92128ea
+on 2026-12-24. Every chopped run there resolved the clock edges (1 ns source edges) and was
+checked for a reset synchroniser that stayed released; a run that failed the check gives no
+figure ("void"). Each row is a row of the specification's limits, or of the project's own where
+it says so. Open rows are listed, with their reasons, in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Gain at 40 Hz, chopped transient (dB) | 39.0 to 40.5 | 39.64 | 39.53 | 39.72 | met |
+| Gain at 40 Hz, chopped transient, signed (dB) | 39.0 to 40.5 | 39.64 | 39.51 | void | open at ff_hot |
 | Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.01 | 40.00 | 40.03 | met |
 | High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.537 | 0.365 | 0.727 | open at ff_hot |
 | Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 140 | 125 | 155 | met |
 | Midband gain, ECG, frozen (dB) | 39.7 to 40.3 | 40.00 | 40.00 | 40.00 | met |
 | High-pass corner, ECG, frozen (Hz) | 0.035 to 0.065 | 0.0538 | 0.0365 | 0.0726 | open at ff_hot |
 | Low-pass corner, ECG, frozen (Hz) | 150 to 300 | 209 | 187 | 233 | met |
-| Input-referred noise, EEG (uVrms) | 0.8 | 0.533 | no value | 0.581 | open at ss_cold |
+| Input-referred noise, EEG (uVrms) | 0.8 | 0.533 | no value | void | open |
 | Noise efficiency factor (stretch) | 8 | 6.03 | | | met |
 | Supply current, drivers included (uA) | 24 | 5.45 | | | met |
-| Input impedance (Mohm) | 3 | 4.11 | 3.63 | 4.70 | met |
-| Output settled when the Zin window opens (%, own row) | 2 | 11.2 | 13.6 | 9.3 | open, out of reach as written |
-| Residual offset, mismatch samples at 0 and 70 C (uV) | 15 | 0.04 (nominal) | 2.4 to 781 at 0 C; 0.35 to 132 at 70 C (6 of 10) | | open |
-| Output held by the preset servo (uV, own row) | 15 | 2.0 | no value | 2.0 | open at ss_cold |
-| Output CM error 3 ms after power-up (mV) | 50 | 21.4 | 8.0 | 8.5 | met |
-| Differential output 3 ms after power-up (mV) | 50 | 1e-4 | 1e-7 | 2e-7 | met |
-| Phase margin, gain loop, both ranges and phases (deg) | 55 | 90.0 | 90.2 | 89.7 | met |
+| Input impedance (Mohm) | 3 | 4.19 | 3.56 | 4.84 | met |
+| Output movement across the Zin window (%, own row) | 2 | 8.1 | 0.05 | 5.2 | open |
+| Residual offset, mismatch samples at 0 and 70 C (uV) | 15 | | 2.3 to 766 at 0 C (9 of 10); 0.09 to 29.5 at 70 C (4 of 10) | | open |
+| Output held by the preset servo (uV, own row) | 15 | 1.9 | 3.7 | 2.0 | met |
+| Output CM error 3 ms after power-up (mV) | 50 | 0.87 | 8.0 | void | open at ff_hot |
+| Differential output 3 ms after power-up (mV) | 50 | 2e-6 | 3e-8 | void | open at ff_hot |
+| Phase margin, gain loop, both ranges and phases (deg) | 55 | 90.0 | 90.1 | 89.7 | met |
 | Phase margin, common-mode loops (deg) | 55 | 86.7 to 114.7 | 87.2 to 113.6 | 88.0 to 115.0 | met |
 | Phase margin, servo loop, both ranges (deg) | 55 | 89.8 | 89.9 | 89.6 | met |
 
 Each figure of a range of runs is the worst of that corner's runs, or the span where it says
-"to". The noise run at ss_cold gives no figure: the .op inside ngspice's .noise still misses
-the released state there (doc/failures/noise_op_internal_nodes.rst). The common-mode margins
-cover the first-stage and integrator loops; the servo's own two common-mode loops (its
-integrator's CMFB and its Gm output loop) have no probe yet, and that row does not cover them. The offset figures at ss_cold, and the
-settling figure at ff_hot, are from the whole `signoff run signoff/dilvox.toml` of CI on a
-clean clone on 2026-12-24: ten mismatch samples at each temperature, each started at the
-servo's chopped equilibrium, whose own null sets them (doc/failures/servo_null.rst). At 70 C
-four samples give no value: in three the first .op stops on an error of the xhigh_po model in
-the OTA, and in one the search finds no null (see `signoff/pending`). The settling
-row asks a single-pole ECG response for a low-pass corner above the 300 Hz that lp_ecg allows,
-so it stays open as written.
+"to". At ff_hot the reset synchroniser rose after release in the chopped, start-up and noise
+runs, and the benches' check voided them (doc/failures/clock_edges.rst). At ss_cold the frozen
+noise circuit does not amplify, because the OTA gates float 0.35 V from their reference. The
+offset samples that give no value stop on the xhigh_po model of the OTA's auxiliary
+degeneration or on a failed transient .op. The common-mode margins cover the first-stage and
+integrator loops; the servo's own two common-mode loops have no probe yet.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
