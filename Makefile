@@ -3,8 +3,10 @@ SIGNOFF_CONFIG := signoff/dilvox.toml
 CORNER ?= tt
 BENCHES := ac_eeg ac_ecg noise stability offset zin supply startup chopped servo_hold
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test signoff $(BENCHES) cases plots nodesets crossings
+.PHONY: all setup test signoff layout $(BENCHES) cases plots nodesets crossings
 
 all: signoff
 
@@ -17,9 +19,15 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: setup
+signoff: setup layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	cat signoff/pending
+
+# the drawn core: Magic's device cells, then the placing and wiring script (build/layout, never committed)
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dilvox_core_devices.tcl > devices.log
+	$(PYTHON_EXE) layout/dilvox_core.py build/layout/dilvox_core_devices.gds build/layout/dilvox_core.gds
 
 # one bench at one corner while designing: make noise CORNER=ss_cold
 $(BENCHES):

@@ -8,7 +8,8 @@ Ibias vdd ibias {ibias}
 Vrst rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
 Vrange range 0 {range_level}
 
-* The first-stage common-mode loop has a second, false solution with the cmfb tails below
-* ground, so the power-on .op is pointed at the real one.
+* The common-mode loops had a second, false solution with the cmfb tails below ground, so the
+* power-on .op is pointed at the real one. The drawn core is simulated from its extracted
+* netlist, whose inner nets have other names, so only nets outside it are named.
 .nodeset v(xdut.xp)={vdd / 2} v(xdut.xn)={vdd / 2}
-+ v(xdut.xcore.xcmfb1.tail_p)=0.4 v(xdut.xcore.xcmfb1.tail_n)=0.4 v(xdut.xcmfb2.tail_p)=0.4 v(xdut.xcmfb2.tail_n)=0.4
++ v(xdut.xcmfb2.tail_p)=0.4 v(xdut.xcmfb2.tail_n)=0.4

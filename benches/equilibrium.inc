@@ -1,13 +1,15 @@
 * Chopped set-up started at the servo's operating point
 * rst stays low: the reset state would clear the servo, whose time constant (318 ms in EEG)
 * no 7 ms window can wait out. Instead the run starts from the stored state that the servo
-* holds in chopped operation, found by the search in equilibrium_search.inc.
-.param period=100u edge=100n
-.param preset=0 settled=0 servo_cm=0.4 servo_ground=0.4 clock_high=0
+* holds in chopped operation, found by the search in equilibrium_search.inc. With held=1
+* the same set-up starts in reset instead, released on the first clk edge.
+.param period=100u clock_start={period / 2}
+.param preset=0 settled=0 servo_cm=0.4 servo_ground=0.4 ground_offset=0 gate_level=0.4 held=0
++ clock_high=0
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
-Vclk clk_src 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
-Vrst rst 0 0
+.include clock.inc
+Vrst rst 0 pwl(0 {held * vdd} {clock_start} {held * vdd} {clock_start + edge} 0)
 Vrange range 0 {range_level}
 .include released.inc
 
@@ -15,12 +17,37 @@ Vrange range 0 {range_level}
 * fallback, which starts from the nodesets and so keeps the synchroniser released. Dynamic
 * gmin stepping would converge instead, but from zero, with the synchroniser set.
 .option gminsteps=3 gminfactor=10
+* That fallback ignores the .ic below, and with mismatch at ss_cold it started a run with the
+* outputs at 50 mV and the servo preset lost. Started from the .ic, the first pass converges
+* given enough iterations, as in the frozen benches.
+.option itl1=5000
 
-* stored state: outputs at the servo's null, stage nodes at their common mode, servo output
-* at the preset and its virtual grounds at their reference
+* stored state: outputs at the servo's null, stage nodes at their common mode, OTA gates at
+* vcmi where the chip holds them, servo output at the preset, and its virtual grounds at their
+* reference, apart by what the servo amplifier's offset and gain need (ground_offset), so the
+* servo output does not step when the run starts
 .ic v(outp)={vdd / 2 + settled / 2} v(outn)={vdd / 2 - settled / 2}
 + v(xdut.xp)={vdd / 2} v(xdut.xn)={vdd / 2} v(xdut.yp)={vdd / 2} v(xdut.yn)={vdd / 2}
++ v(xdut.xcore.vgp)={gate_level} v(xdut.xcore.vgn)={gate_level}
 + v(xdut.vsp)={servo_cm + preset / 2} v(xdut.vsn)={servo_cm - preset / 2}
-+ v(xdut.xservo.vgp)={servo_ground} v(xdut.xservo.vgn)={servo_ground}
++ v(xdut.xservo.vgp)={servo_ground + ground_offset / 2} v(xdut.xservo.vgn)={servo_ground - ground_offset / 2}
 * the reset synchroniser released, as it stays once the circuit runs
-+ v(xdut.xctrl.sync1)=0 v(xdut.xctrl.sync2)=0 v(xdut.rsti)=0 v(xdut.rstib)={vdd}
++ v(xdut.xctrl.sync1)={held * vdd} v(xdut.xctrl.sync2)={held * vdd} v(xdut.rsti)={held * vdd}
++ v(xdut.rstib)={(1 - held) * vdd}
+
+* servo chopper divider at the count it leaves reset with, outputs and both latches of each flop
+.ic v(xdut.xctrl.div1)=0 v(xdut.xctrl.div1n)={vdd} v(xdut.xctrl.xdiv1.a_1847_47#)=0
++ v(xdut.xctrl.xdiv1.a_1283_21#)={vdd} v(xdut.xctrl.xdiv1.a_1108_47#)=0
++ v(xdut.xctrl.xdiv1.a_761_289#)=0 v(xdut.xctrl.xdiv1.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div2)=0 v(xdut.xctrl.div2n)={vdd} v(xdut.xctrl.xdiv2.a_1847_47#)=0
++ v(xdut.xctrl.xdiv2.a_1283_21#)={vdd} v(xdut.xctrl.xdiv2.a_1108_47#)=0
++ v(xdut.xctrl.xdiv2.a_761_289#)=0 v(xdut.xctrl.xdiv2.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div3)=0 v(xdut.xctrl.div3n)={vdd} v(xdut.xctrl.xdiv3.a_1847_47#)=0
++ v(xdut.xctrl.xdiv3.a_1283_21#)={vdd} v(xdut.xctrl.xdiv3.a_1108_47#)=0
++ v(xdut.xctrl.xdiv3.a_761_289#)=0 v(xdut.xctrl.xdiv3.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div4)=0 v(xdut.xctrl.div4n)={vdd} v(xdut.xctrl.xdiv4.a_1847_47#)=0
++ v(xdut.xctrl.xdiv4.a_1283_21#)={vdd} v(xdut.xctrl.xdiv4.a_1108_47#)=0
++ v(xdut.xctrl.xdiv4.a_761_289#)=0 v(xdut.xctrl.xdiv4.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div5)=0 v(xdut.xctrl.div5n)={vdd} v(xdut.xctrl.xdiv5.a_1847_47#)=0
++ v(xdut.xctrl.xdiv5.a_1283_21#)={vdd} v(xdut.xctrl.xdiv5.a_1108_47#)=0
++ v(xdut.xctrl.xdiv5.a_761_289#)=0 v(xdut.xctrl.xdiv5.a_543_47#)={vdd}

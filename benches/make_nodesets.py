@@ -13,9 +13,13 @@ together at 27 C and the temperature is stepped after them, each .op starting fr
 before. A point counts only if its first Newton pass converged (no fallback notes in its log)
 with the synchroniser released and the output common mode at vdd/2.
 
-Below about 22 C the first pass fails at ss even for small steps, because the servo's nodes
-carry only leakage. The ss_cold values are then the last point reached, and the bench falls
-back to its transient .op from there."""
+Where the first pass stops converging short of the corner (earlier cells stopped near 22 C at
+ss, because the servo's nodes carry only leakage), the values are those of the last point
+reached, and the bench falls back to its transient .op from there.
+
+The servo chopper's divider holds its count too. Each point is written for both states of its
+last stage (servo_phase 0 and 1): the second is solved from the first with that flop, the
+servo chopper phases and the nodes that they swap turned over."""
 
 import os
 import re
@@ -51,6 +55,17 @@ def sign_off_corners():
 CORNERS = sign_off_corners()
 RANGES = ("eeg", "ecg")
 CLOCK_LEVELS = (1, 0)
+SERVO_PHASES = (0, 1)
+
+# the divider's last stage and the logic after it, turned over for the other servo phase
+DIVIDER_LAST = "xdut.xctrl.div5"
+TURNED = ("xdut.xctrl.xdiv5.", "xdut.xctrl.xsnor", "xdut.xctrl.xsph", "xdut.xctrl.xsdly")
+TURNED_NETS = {"xdut.xctrl.div5", "xdut.xctrl.div5n", "xdut.xctrl.sph1_int", "xdut.xctrl.sph2_int",
+               "xdut.xctrl.sph1_n", "xdut.xctrl.sph2_n", "xdut.xctrl.sdly1", "xdut.xctrl.sdly2",
+               "xdut.xctrl.sfb1", "xdut.xctrl.sfb2", "xdut.sph1", "xdut.sph1b", "xdut.sph2", "xdut.sph2b"}
+# servo nodes inside its chopper, which change sides with the phase
+SWAPPED = (("xdut.xservo.gp", "xdut.xservo.gn"), ("xdut.xservo.dp", "xdut.xservo.dn"),
+           ("xdut.xservo.ta", "xdut.xservo.tb"))
 
 # first-pass iterations, as in frozen.inc
 NEWTON_ITERATIONS = 5000
@@ -117,8 +132,9 @@ write op.raw all
 class Point:
     """One operating point: corner files, corner_factor, supply, temperature, range, clock."""
 
-    def __init__(self, corner, range_name, level, fraction=1.0, supply=None, temp=None):
+    def __init__(self, corner, range_name, level, fraction=1.0, supply=None, temp=None, phase=0):
         self.corner, self.range_name, self.level, self.fraction = corner, range_name, level, fraction
+        self.phase = phase
         self.supply = CORNERS[corner][4] if supply is None else supply
         self.temp = CORNERS[corner][5] if temp is None else temp
 
@@ -133,7 +149,7 @@ class Point:
 
     def __str__(self):
         return (f"{self.corner} files, corner_factor {self.fraction:.4g}, {self.supply:.4g} V, {self.temp:.4g} C, "
-                f"{self.range_name}, clk {self.level}")
+                f"{self.range_name}, clk {self.level}, servo phase {self.phase}")
 
 
 def voltages(path):
@@ -175,7 +191,20 @@ def seed(range_name, level, scratch):
     found |= {name: value for name, value in released.items() if name.startswith("xdut.xctrl.") or name in ("xdut.rsti", "xdut.rstib")}
     if found["xdut.rsti"] > point.supply / 2:
         raise SystemExit(f"with clk at {level} the transient ended with the synchroniser still in reset; see {folder}")
+    if found[DIVIDER_LAST] > point.supply / 2:
+        found = turned(found, point.supply)
     return found
+
+
+def turned(found, supply):
+    """The same point with the divider's last stage in its other state, as a start."""
+    result = dict(found)
+    for name, value in found.items():
+        if name in TURNED_NETS or name.startswith(TURNED):
+            result[name] = supply - value
+    for first, second in SWAPPED:
+        result[first], result[second] = found[second], found[first]
+    return result
 
 
 def solve(point, start, scratch):
@@ -188,12 +217,14 @@ def solve(point, start, scratch):
     found = voltages(folder / "op.raw")
     if found["xdut.rsti"] > point.supply / 2 or abs(found["outp"] + found["outn"] - point.supply) > 0.4:
         return None
+    if (found[DIVIDER_LAST] > point.supply / 2) != bool(point.phase):
+        return None
     return found
 
 
 def continuation(corner, range_name, level, start, scratch):
     """Steps from the typical point to the corner, models and supply first, then temperature.
-    Returns the last point reached."""
+    Returns the last point reached and its solution."""
     supply, temp = CORNERS[corner][4:]
     typical_supply, typical_temp = CORNERS["tt"][4:]
     legs = [lambda share: Point(corner, range_name, level, share, typical_supply + share * (supply - typical_supply), typical_temp),
@@ -208,11 +239,24 @@ def continuation(corner, range_name, level, start, scratch):
                 step /= 2
                 if step < SMALLEST_STEP:
                     print(f"  stopped at {leg(share)}", flush=True)
-                    return found
+                    return leg(share), found
                 continue
             share, found, step = share + step, result, step * 2
         print(f"  reached {leg(1)}", flush=True)
-    return found
+    return leg(1), found
+
+
+def other_phase(point, found, scratch):
+    """The point with the servo chopper in its other state, solved from the first one. If its
+    first pass fails, the turned-over start itself is written and the bench's .op takes over."""
+    other = Point(point.corner, point.range_name, point.level, point.fraction, point.supply, point.temp, phase=1)
+    start = turned(found, point.supply)
+    result = solve(other, start, scratch)
+    if result is None:
+        print(f"  no first-pass solution at {other}; its start is written", flush=True)
+        return start
+    print(f"  reached {other}", flush=True)
+    return result
 
 
 def typical(range_name, level, scratch):
@@ -220,18 +264,23 @@ def typical(range_name, level, scratch):
     found = solve(point, seed(range_name, level, scratch), scratch)
     if found is None:
         raise SystemExit(f"{point} did not converge from its seed")
-    return found
+    return point, found
 
 
 def choice(values):
-    """A nodeset value that picks the run's corner (by vdd), range and clock level."""
+    """A nodeset value that picks the run's corner (by vdd), range, clock level and servo phase."""
+    def either(first, second, condition):
+        return first if first == second else f"({condition} ? {second} : {first})"
+
+    def by_phase(corner, range_name, level):
+        low, high = values[corner, range_name, level, 0], values[corner, range_name, level, 1]
+        return f"{low:.6g}" if abs(high - low) < 1e-5 else f"(servo_phase > 0.5 ? {high:.6g} : {low:.6g})"
+
     def pick(corner, range_name):
-        high, low = values[corner, range_name, 1], values[corner, range_name, 0]
-        return f"{high:.6g}" if abs(high - low) < 1e-5 else f"(clock_high > 0.5 ? {high:.6g} : {low:.6g})"
+        return either(by_phase(corner, range_name, 0), by_phase(corner, range_name, 1), "clock_high > 0.5")
 
     def by_range(corner):
-        eeg, ecg = pick(corner, "eeg"), pick(corner, "ecg")
-        return eeg if eeg == ecg else f"(range_level > vdd / 2 ? {ecg} : {eeg})"
+        return either(pick(corner, "eeg"), pick(corner, "ecg"), "range_level > vdd / 2")
 
     typical, slow, fast = by_range("tt"), by_range("ss_cold"), by_range("ff_hot")
     if typical == slow == fast:
@@ -244,16 +293,22 @@ def main():
         # two ngspice runs at a time
         with ThreadPoolExecutor(max_workers=2) as pool:
             seeds = [("tt", range_name, level) for range_name in RANGES for level in CLOCK_LEVELS]
-            points = dict(zip(seeds, pool.map(lambda case: typical(*case[1:], scratch), seeds)))
+            reached = dict(zip(seeds, pool.map(lambda case: typical(*case[1:], scratch), seeds)))
             cases = [(corner, range_name, level) for corner in CORNERS if corner != "tt"
                      for range_name in RANGES for level in CLOCK_LEVELS]
-            for case, found in zip(cases, pool.map(
-                    lambda case: continuation(*case, points["tt", case[1], case[2]], scratch), cases)):
-                points[case] = found
+            for case, result in zip(cases, pool.map(
+                    lambda case: continuation(*case, reached["tt", case[1], case[2]][1], scratch), cases)):
+                reached[case] = result
+            points = {case + (0,): found for case, (_, found) in reached.items()}
+            for case, found in zip(reached, pool.map(
+                    lambda case: other_phase(*reached[case], scratch), list(reached))):
+                points[case + (1,)] = found
 
-    names = [name for name in points["tt", "eeg", 1] if all(name in found for found in points.values())]
+    names = [name for name in points["tt", "eeg", 1, 0] if all(name in found for found in points.values())]
     lines = ["* Released operating point of the frozen benches, written by benches/make_nodesets.py; do not edit",
-             "* Each value is picked by corner (from vdd), by range_level and by clock_high."]
+             "* Each value is picked by corner (from vdd), by range_level, by clock_high and by servo_phase,",
+             "* the state of the servo chopper's divider (alterparam servo_phase = 1 selects the other).",
+             ".param servo_phase=0"]
     for name in names:
         lines.append(f".nodeset v({name})={choice({case: found[name] for case, found in points.items()})}")
     (HERE / "released.inc").write_text("\n".join(lines) + "\n")

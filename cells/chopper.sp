@@ -16,10 +16,4 @@ Xn3 ap ph2 bn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=
 Xp3 ap ph2b bn vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xn4 an ph2 bp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xp4 an ph2b bp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* wire loads
-Cw_ap ap vss 3f
-Cw_an an vss 3f
-Cw_bp bp vss 3f
-Cw_bn bn vss 3f
 .ends chopper

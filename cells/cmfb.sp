@@ -27,12 +27,6 @@ Xrrn_1 rrn_1 tail_n vdd vss cmfb_degen
 
 * ctrl diode, 50 nA at balance
 Xctrl ctrl ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cw_ctrl ctrl vss 20f
-Cw_ip ip vss 10f
-Cw_tail_p tail_p vss 10f
-Cw_tail_n tail_n vss 10f
 .ends cmfb
 
 * degeneration element, five triode units in series, about 2.6 Mohm at balance

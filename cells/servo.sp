@@ -1,5 +1,6 @@
 * Gm-C DC servo with current divider and active integrator
-.subckt servo outp outn vsp vsn vcmi rsti rstib rng rngb in_srv ip_srv vdd vss
+.subckt servo outp outn vsp vsn vcmi rsti rstib rng rngb sph1 sph1b sph2 sph2b
++ cmn_out cmn_in cml_out cml_in in_srv ip_srv vdd vss
 
 * pfet bias from in_srv, 4 units of 25 nA
 Xpb in_srv in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -17,33 +18,54 @@ Xn2u p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 Xp2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp2_tail ctail p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* input chopper, sph1 straight, sph2 crossed
+* Minimum transmission gates: the gates carry no DC current, and each gate node has one
+* switch opening and one closing at a swap, so their channel charges cancel to first order.
+Xgin_n1 outp sph1 gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_p1 outp sph1b gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_n2 outn sph1 gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_p2 outn sph1b gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_n3 outp sph2 gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_p3 outp sph2b gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_n4 outn sph2 gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin_p4 outn sph2b gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * sensing pair, deep weak inversion at 42 pA per side
-* Large area for about 0.3 mV of pair offset. The bulk is tied to the tail
-* node, because with the bulk at vdd the body effect leaves the tail source
-* under 0.1 V of headroom at 1.62 V.
-Xcore_p dp outp ctail ctail sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-Xcore_n dn outn ctail ctail sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Its offset is chopped, so the pair is small: about 0.1 pF of gate per side keeps the
+* charge that a swap moves between outp and outn small. W/L stays 8 for a low |Vgs|. The
+* bulk is tied to the tail node, because with the bulk at vdd the body effect leaves the
+* tail source under 0.1 V of headroom at 1.62 V.
+Xcore_p dp gp ctail ctail sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xcore_n dn gn ctail ctail sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * core loads, set by the Gm output CM loop
-Xload_p dp cml vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xload_n dn cml vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xload_p dp cml_in vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xload_n dn cml_in vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* output chopper into the divider, sph1 straight, sph2 crossed
+* nfets alone, since dp, dn, ep and en sit near the dump level (0.35 to 0.46 V). As at the
+* input, each node sees one switch open and one close at a swap.
+Xgout_1 dp sph1 ep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgout_2 dn sph1 en vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgout_3 dp sph2 en vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgout_4 dn sph2 ep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current divider, 10 (rng = 0) or 100 (rng = 1)
 * Common-gate ladder of w=1 l=20 units. Its terminals (dump and the virtual
 * grounds) sit at about the same voltage, so the split follows the W/L ratios
 * in either current direction.
-Xsh0_p dp vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
-Xeeg_p dp geeg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xser_p dp gecg n1_p vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xsh0_p ep vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
+Xeeg_p ep geeg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xser_p ep gecg n1_p vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsh1_p n1_p vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
 Xecg1_p n1_p gecg c1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xecg2_p c1_p gecg c2_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xecg3_p c2_p gecg c3_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xecg4_p c3_p gecg c4_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xecg5_p c4_p gecg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsh0_n dn vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
-Xeeg_n dn geeg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xser_n dn gecg n1_n vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xsh0_n en vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
+Xeeg_n en geeg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xser_n en gecg n1_n vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsh1_n n1_n vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
 Xecg1_n n1_n gecg c1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xecg2_n c1_n gecg c2_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -79,11 +101,11 @@ Xoff_ecg gecg rngb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.121
 Xp1_ta ta p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp1_tb tb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcma_sig vss dp ta ta sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcma_ref cml dump ta ta sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcma_ref cml_out dump ta ta sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcmb_sig vss dn tb tb sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcmb_ref cml dump tb tb sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmb_ref cml_out dump tb tb sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sized so the loads match the core current at balance (ratio about 18)
-Xcml cml cml vss vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
+Xcml cml_out cml_out vss vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
 
 * integrator amplifier, pfet pair at 100 nA per side
 * The current is set by recovery after each CHhp swap, not by gain. A wide
@@ -94,17 +116,17 @@ Xcml cml cml vss vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=12 ad=20.88 as=24.36 p
 Xpb_amp atail in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 Xamp_p vsp vgp atail atail sky130_fd_pr__pfet_01v8 w=96 l=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 Xamp_n vsn vgn atail atail sky130_fd_pr__pfet_01v8 w=96 l=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-Xamp_load_p vsp cmn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-Xamp_load_n vsn cmn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xamp_load_p vsp cmn_in vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xamp_load_n vsn cmn_in vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * output CMFB: vsp, vsn against vcmi
 Xpb_cc tc in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpb_cd td in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcmc_sig vss vsp tc vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcmc_ref cmn vcmi tc vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmc_ref cmn_out vcmi tc vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcmd_sig vss vsn td vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcmd_ref cmn vcmi td vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcmn cmn cmn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xcmd_ref cmn_out vcmi td vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcmn cmn_out cmn_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * integrating capacitors, 50 pF per side, middle plate on the virtual ground
 Xcs1_p vgp vsp sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
@@ -113,6 +135,13 @@ Cbot_p vsp vss 1p
 Xcs1_n vgn vsn sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 Xcs2_n vsn vgn sky130_fd_pr__cap_mim_m3_2 w=111.65 l=111.65
 Cbot_n vsn vss 1p
+
+* common-mode compensation, 6 pF per side
+* In common mode Cs only reaches the floating virtual grounds, so the outputs carry little
+* capacitance, and the CMFB loop crossed near 60 kHz, next to the pole of the load gates at
+* cmn (34 degrees at tt). These caps bring the crossing down to about 18 kHz.
+Xcc_p vsp vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+Xcc_n vsn vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * reset switches
 * The virtual-ground switches see almost no voltage when open, so their
@@ -129,12 +158,16 @@ Cw_vsp vsp vss 20f
 Cw_vsn vsn vss 20f
 Cw_vgp vgp vss 5f
 Cw_vgn vgn vss 5f
+Cw_gp gp vss 5f
+Cw_gn gn vss 5f
 Cw_dp dp vss 5f
 Cw_dn dn vss 5f
+Cw_ep ep vss 5f
+Cw_en en vss 5f
 Cw_dump dump vss 10f
 Cw_vgd vgd vss 5f
 Cw_ctail ctail vss 3f
-Cw_cml cml vss 5f
-Cw_cmn cmn vss 3f
+Cw_cml cml_out vss 5f
+Cw_cmn cmn_out vss 3f
 Cw_atail atail vss 3f
 .ends servo

@@ -7,6 +7,11 @@ own gate and cascode voltages, so each designer sizes the devices that set noise
 in the block itself. Every nfet mirror finger is w=2 l=8 (50 nA) and every pfet finger w=4 l=8
 (50 nA), so the ratios are finger counts.
 
+The servo's source (ip_srv) is the one exception. Its two fingers are 3.5 um wide instead of
+4 um, so it gives about 96 nA (93 nA at ss_cold, 99 nA at ff_hot). That current sets the servo's Gm, and the value centres the
+high-pass corner in its window over the corners (see the high-pass spread note). The narrow
+fingers track the 4 um reference to within the few percent that matters there.
+
 Two references come from the block as well. ``vocm`` is vdd/2 from two equal pfet diodes in
 series, each in its own well, which split the supply exactly whatever their current (about
 0.1 nA at ss and 0 C, 30 nA at ff and 70 C). A 120 fF MIM unit holds it against coupling.

@@ -30,6 +30,11 @@ figures that depend on the non-overlap need a maximum step of about 1 ns near th
 Frozen clock
 ------------
 
+With clk held, every flop of the divider also keeps whatever the .op leaves it, so the frozen
+benches name the divider's state with .nodeset too, for both states of div5 (picked by the
+bench parameter ``servo_phase``). The stability bench runs with div5 set each way and
+fails when div5 is not in the state it sets or a servo phase is more than 50 mV from a rail.
+
 With clk held and rst low, both flops are bistable. A .nodeset on sync1 and sync2 does not
 select their state, because Q is the output of an inverter outside each flop's storage loop.
 In the scratch runs below, nodesets on sync1, sync2, ph1 and ph2 gave a first Newton pass that
@@ -67,6 +72,18 @@ Cells
    * - Xrsti_drv, Xrstib_drv, Xrng_drv, Xrngb_drv
      - buf_2, inv_2
      - reset and range switch gates in the integrator and the servo
+   * - Xdiv1 to Xdiv5
+     - dfrbp_1
+     - servo chopper divider, reset by rstib
+   * - Xsnor1, Xsnor2
+     - nor2_1
+     - non-overlap latch of the servo chopper phases
+   * - Xsph*_pre / Xsph*_drv / Xsph*b_drv
+     - inv_1
+     - servo chopper phases and complements (minimum switches, about 20 fF each)
+   * - Xsdly1_*, Xsdly2_*
+     - clkdlybuf4s50_1, two per chain
+     - servo chopper dead time
 
 Measured
 --------
@@ -119,6 +136,16 @@ pair turning on. The DC figures come from ``/tmp/dv_ctrl/run_dc.sh``.
 
 At ff both flops cleared on the same clock edge, 0.9 ns apart, so rsti fell one clock edge
 early. It still falls on a rising clk edge.
+
+The servo chopper divider was checked in a scratch run of this cell alone at tt (a PWL clock
+with a corner every 1 ns through the middle of each 100 ns edge, 50 fF on each servo phase,
+maximum step 2 us, 3.6 ms). rsti fell at 250 us, div1 first toggled on the falling edge at
+300 us, and the servo phases swapped at 1800.06 and 3400.06 us, 1.6 ms apart. Measured from the
+50 % crossing of ph1 at those edges, the outgoing servo phase and its complement crossed at
+1.4 to 1.6 ns and the incoming ones at 2.6 to 3.0 ns, so the servo switches have about 1 ns
+of break-before-make. The same run with a plain 100 ns pulse clock and a 2 us or 50 ns
+maximum step counted wrongly: div1 toggled on both clock edges, and the synchroniser
+released on a falling edge.
 
 Design failures met
 -------------------

@@ -15,19 +15,29 @@ multiplies the kit subcircuit (12.01 pF against 120.1 fF for one unit). We also 
 mult=100, which the kit model uses only to scale its mismatch term to the area of the whole
 array.
 
-The DC level of vgp and vgn is set by a pseudo-resistor to vcmi on each side: two
-diode-connected pfet_01v8 in series, gates and wells on the middle node. All four junctions
-of a pair then sit at zero bias. With the well on vdd the drain junctions would leak into vgp,
-which is what pulled the gates to the rail in an earlier stand-in (see
-``doc/failures/pseudo_resistor_well.rst``). The small-signal resistance is set by the
-junctions and the subthreshold channel together and stays above 1 Tohm up to 70 C, so its
-corner with 12.5 pF is at most about 0.01 Hz and it carries no DC current except leakage.
+The DC level of vgp and vgn is set by one biased nfet per side (nfet_01v8, w=0.5 l=20) from
+the gate to vcmi. It sits in an isolated p-well (deep n-well) whose p-well is tied to vcmi, so
+every junction on vgp and vgn is at zero bias. The element and the side's reset switch are
+drawn as two gates on one shared drain diffusion, the gate node, which is the smallest
+junction we can put there. A reverse-biased diffusion of that size leaks about 75 fA
+at 70 C in the kit's model, which through a few Tohm would move the gate common mode by a
+quarter of a volt (``doc/failures/gate_bias_leakage.rst``).
 
-During reset an nfet switch (w=0.42 l=1) on each side ties vgp and vgn to vcmi. After the
-supply ramp the pseudo-resistors would take seconds to bring the gates down from about 0.94 V,
-and until then the OTA tail has no headroom and the output common mode is off (98 mV at 3 ms
-in the start-up bench at tt). Both ends of each switch sit at vcmi in operation, so the open
-switch carries no current across it, and its charge injection on release is common mode.
+The elements' gate (gate_bias) is set by a replica. Four lvt nfets in series, gated by vcmi,
+mirror the lvt diode that makes vcmi and sink about 0.5 nA from a pfet diode. Its mirror
+(w=0.5 l=20) feeds a few pA into the replica, a wide short nfet with its source and well on
+vcmi. An lvt follower drives gate_bias from the replica's drain, so the replica stays
+saturated whatever the sign of its Vgs. At ff_hot the elements run with their gate about
+0.13 V below vcmi, and a diode-connected replica cannot do that. The elements then conduct
+at a fixed fraction of the replica's current density, and their resistance follows the bias
+current and UT rather than a threshold voltage.
+
+During reset the switch beside the element (Xrst_gp, Xrst_gn, gate on rsti) ties vgp and vgn to vcmi
+through about 0.3 Mohm. After the supply ramp the gates would otherwise take seconds to come
+down from about 0.94 V, and until then the OTA tail has no headroom. Both ends of each switch
+sit at vcmi in operation, so the open switch carries no current, and its charge injection on
+release is common mode. gate_bias does not move with rsti, so the frozen benches' released
+operating point is reached from the reset state in one Newton pass.
 
 Bottom-plate capacitance is added as 2 % of each MIM on its c1 node. The vg nodes carry
 250 fF of wiring each, about 150 fF for the top-plate strapping of a 10 x 10 unit array and
@@ -52,13 +62,24 @@ Devices
    * - Xchpp, Xchpn, cap_mim_m3_1
      - w=7.6 l=7.6
      - one unit, servo injection
-   * - Xprp_a/b, Xprn_a/b, pfet_01v8
-     - w=0.42 l=1, ad=as=0.122, pd=ps=1.42
-     - smallest junctions on vg; a short channel still conducts well when a large step
-       drives the pair out of its zero-bias region
-   * - Xrst_gp, Xrst_gn, nfet_01v8
-     - w=0.42 l=1
-     - input CM reset to vcmi, held by rsti
+   * - Xgp, Xgn, nfet_01v8 in a p-well on vcmi
+     - w=0.5 l=20, drain on the diffusion shared with the reset finger
+     - gate bias elements, 2.4 to 2.9 Tohm at 0 and 27 C
+   * - Xrst_gp, Xrst_gn, nfet_01v8 in the same p-well
+     - w=0.5 l=20, gate on rsti
+     - input CM reset to vcmi, about 0.3 Mohm
+   * - Xgb_sink_0..3, nfet_01v8_lvt
+     - w=0.42 l=20, four in series, gates on vcmi
+     - about 0.5 nA from the vcmi diode
+   * - Xgb_diode, Xgb_source, pfet_01v8
+     - w=10 l=1 nf=10, and w=0.5 l=20
+     - mirror down to a few pA
+   * - Xgb_replica, nfet_01v8 in the vcmi p-well
+     - w=75 l=0.5 nf=15
+     - sets the elements' current density
+   * - Xgb_follower, Xgb_follower_sink, nfet_01v8_lvt
+     - w=1 l=1, and w=0.42 l=20 on vcmi
+     - drives gate_bias from the replica's drain
    * - Cbp_cinp, Cbp_cinn
      - 240 fF
      - 2 % bottom plate of 12 pF
@@ -74,12 +95,15 @@ Measured
 
 Scratch runs, not part of the sign-off. The capacitance at vgp is the AC current of a source
 on vgp at 1 kHz with ph1 held on and every other port on a DC source, which includes Cin,
-Cfb, Chp, the wiring and the pseudo-resistor (``/tmp/dv_ctrl/mod_cap_<corner>.sp``). The input
+Cfb, Chp and the wiring (``/tmp/dv_ctrl/mod_cap_<corner>.sp``, before the gate bias
+elements replaced the pseudo-resistors). The input
 resistance is the mean current of the inp source over one period with ideal 10 kHz phases
 (25 ns dead time), inp and inn at vdd/2 +- 5 mV and vgp/vgn held at 0.4 V by ideal sources in
-place of the OTA's virtual grounds (``/tmp/dv_ctrl/mod_rin_<corner>.sp``). The pseudo-resistor
-figure is the slope of the vgp current between 0.39 V and 0.41 V with vcmi at 0.4 V and
-gmin at 1e-15 (``/tmp/dv_ctrl/mod_pr_<corner>_<temp>.sp``).
+place of the OTA's virtual grounds (``/tmp/dv_ctrl/mod_rin_<corner>.sp``). The element
+figure is the slope of the vgp current for vgp within 10 mV of vcmi, with the modulator fed by
+the bias block, the phases and rsti on DC sources and gmin at 1e-15 (scratch deck
+``mod_r.sp``, 2026-12-24). The gate common mode is the mean of vgp and vgn against vcmi in the
+frozen EEG response deck with clk high (same date).
 
 .. list-table::
    :header-rows: 1
@@ -96,22 +120,36 @@ gmin at 1e-15 (``/tmp/dv_ctrl/mod_pr_<corner>_<temp>.sp``).
      - 4.06 Mohm
      - 4.07 Mohm
      - 4.06 Mohm
-   * - pseudo-resistor, small signal
-     - 1.2e14 ohm
-     - above 1e13 ohm
-     - 1.2e12 ohm
+   * - gate bias element, small signal
+     - 2.9 Tohm
+     - 2.6 Tohm
+     - 0.58 Tohm
+   * - gate common mode against vcmi
+     - -0.14 mV
+     - -0.15 mV
+     - -0.03 mV
 
-The pseudo-resistor measured 1.2e12 ohm at tt, 70 C and 1.1e14 ohm at ff, 27 C. At ss, 0 C
-the current for 10 mV is below 1e-16 A and the simulator no longer resolves it, so only a
-lower bound is given. The input resistance agrees with 1/(2 f Cin) for Cin plus its bottom
-plate (12.24 pF gives 4.08 Mohm). The kit's MIM model has no corner dependence, so the
-capacitance is the same at every corner.
+The element reads 2.4 Tohm at tt and 0 C, and 0.63 and 0.66 Tohm at tt and ss at 70 C, so
+the channel tracks its bias and the 70 C figures are set by the zero-bias conductance of the
+gate-side diffusion (about 1.3 pS). It stays far above the 80 Gohm below which the frozen
+servo loop gains a second integrator. The input resistance agrees with 1/(2 f Cin) for Cin
+plus its bottom plate (12.24 pF gives 4.08 Mohm). The kit's MIM model has no corner
+dependence, so the capacitance is the same at every corner.
 
 Design failures met
 -------------------
 
 The first cut had no reset on vgp and vgn, and the start-up bench found the output common
-mode 172 mV off at 3 ms (``doc/failures/startup_input_cm.rst``). The reset switches fixed
-it. Note that the kit model has no well-to-substrate diode, so the leakage
-of each middle node into the substrate is not simulated. In silicon that leakage flows
-through the pseudo-resistors and shifts vgp and vgn by the same small amount on both sides.
+mode 172 mV off at 3 ms (``doc/failures/startup_input_cm.rst``). Reset switches to vcmi fixed
+it.
+
+The pseudo-resistors that came before the biased elements conducted about 18 aA, so the gate
+level was set by leakage: vgp sat at 0.19 V at tt and 0.09 V at ss_cold
+(``doc/failures/gate_bias_leakage.rst``). A first cut of the biased elements reset the gates by
+lifting gate_bias. The reset state then held gate_bias at 1.17 V against 0.40 V released, and
+the released operating point of the frozen benches could no longer be reached in one Newton
+pass from the reset state (the node-set generator stopped at its typical seed). The reset
+switch now sits beside the element on its drain diffusion.
+
+The junction between the elements' p-well and its deep n-well is not in the schematic. Its
+leakage flows between vdd and vcmi, which the bias block holds, and not into vg.

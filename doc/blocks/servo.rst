@@ -1,10 +1,13 @@
 Servo
 =====
 
-The servo integrates outp - outn with a transconductance of about 115 pS (EEG)
-or 11.5 pS (ECG) into 50 pF per side and drives vsp/vsn, which close the DC
-loop through CHhp and the OTA's auxiliary pair. With outp above outn, vsp
-ramps up and vsn ramps down.
+The servo integrates the amplifier's differential output with a
+transconductance of about 115 pS (EEG) or 11.5 pS (ECG) into 50 pF per side
+and drives vsp/vsn, which close the DC loop through CHhp and the OTA's
+auxiliary pair. Its Gm is chopped at clk/32, so the offsets of its input pair
+and loads average out on Cs. The top level connects the servo's outp port to
+the amplifier's outn, which keeps the loop's sign with the integrator's
+inverting outputs.
 
 Design
 ------
@@ -13,17 +16,51 @@ A pS transconductance cannot come from a plain pair without pA currents at
 the integrator nodes, so we split it into three parts: a weak-inversion pfet
 pair at a 71 pA tail, a current divider of 10 or 100, and an active integrator.
 In weak inversion gm_s = It / (2 n UT D), which depends on the bias current, the
-mirror ratios and the divider ratio D, and not on a threshold voltage.
+mirror ratios and the divider ratio D, and not on a threshold voltage. We keep
+the tail current fixed over temperature on purpose. gm_s then falls by about a
+fifth from 0 to 70 C, which tracks the MIM density of Cs at the locked corners.
+
+In chopped operation the servo settles where the mean output equals its own
+null, and the residual offset is that null over the gain of 100. In the first
+build the null followed the offsets of the Gm pair and its loads one to one
+(``doc/failures/servo_null.rst``). The Gm is therefore chopped at clk/32
+(312.5 Hz) from its gates to the divider's input. The offsets of the pair and
+its loads reach Cs as a square wave, which leaves a triangle of
+gm_s Vos (1.6 ms) / Cs on the servo output, about 4 uV for 1 mV of pair offset
+in EEG. What stays unchopped is the integrator amplifier's offset (through the
+divider's output conductance), the servo chopper's charge injection and the
+leakage at the virtual grounds.
+
+Gm and its chopper
+~~~~~~~~~~~~~~~~~~
+
+The input chopper is four minimum transmission gates between outp/outn and
+the pair gates (gp, gn). The output chopper is four minimum nfets between the
+pair drains (dp, dn) and the divider inputs (ep, en). Those four nodes sit near
+the dump level (0.35 to 0.46 V), so an nfet with its gate at vdd is on at
+every corner. Both choppers swap together on the phases sph1/sph2 from
+dilvox_ctrl. At a swap, each of the eight nodes has one switch opening and one
+closing, of the same size and at about the same voltage, so their channel
+charges cancel to first order and only the mismatch of the pair remains. With
+sph1 high the path is the one of the unchopped servo, with sph2 high both
+sides are crossed, so the overall sign never changes.
+
+The pair is w=16 l=2 nf=2 per side. Its offset is chopped, so it no longer needs
+area, and a small gate keeps the charge that a swap moves between outp and outn
+small. W/L stays at 8, which keeps ``|Vgs|`` low enough for the tail at 1.62 V.
+The bulk goes to the tail node. With the bulk at vdd the body effect lifted the
+tail node to within 0.1 V of vdd at 1.62 V.
 
 The tail is made from ip_srv by unit mirrors (w=2 l=8 fingers): 100 nA / 14 /
 10 / 10. The long channels keep the drain-voltage error of each step small.
-The pair (w=80 l=10 per side) has its bulk on the tail node. With the bulk at
-vdd the body effect lifted the tail node to within 0.1 V of vdd at 1.62 V.
+
+Divider
+~~~~~~~
 
 The divider is a common-gate nfet ladder of w=1 l=20 units, with all gates on
 one node (vgd). Such a network splits current by its W/L ratios in either
 direction, as long as its terminals (the dump node and the two virtual
-grounds) sit at about the same voltage. Each input node (dp, dn) sends 9 units
+grounds) sit at about the same voltage. Each input node (ep, en) sends 9 units
 to dump and 1 unit to its virtual ground for rng = 0. For rng = 1 the 1-unit
 branch is switched off and a second section (2 units in series, then 1.8
 units to dump and 0.2 units to the virtual ground) gives 1/100. Range select
@@ -34,47 +71,72 @@ signal path. The gate switches have long channels, because vgd is held by only
 vgd is set by a replica diode that sits on the dump node and carries one tail
 copy. The ladder then saturates at about 1/8 of the tail current, which bounds
 its output conductance. That conductance still turns the integrator
-amplifier's offset into an input offset (about 1.3 times the amplifier offset
-with rng = 1), so the amplifier input devices are large too. The dump node is
-an nfet diode carrying 25 nA from in_srv, at about 0.41 V (tt), 0.46 V (ss)
-and 0.35 V (ff).
+amplifier's offset into a servo null (0.44 mV at the output per mV of amplifier
+offset, measured on the first build), so the amplifier input devices stay
+large. The dump node is an nfet diode carrying 25 nA from in_srv, at about
+0.41 V (tt), 0.46 V (ss) and 0.35 V (ff).
 
-The pair drains carry nfet loads (w=40 l=20) whose gate cml comes from the Gm
-output CM loop. Two small pfet pairs compare dp and dn with dump, and their
-dump-side drains feed the cml diode. The loop holds dp/dn within 8 mV of dump
-at every corner, and the ladder then holds the virtual grounds there too. We
-first sensed the virtual grounds directly. At 70 C with rng = 1 their junction
-leakage is more than the 1/100 branch can carry, and that loop drove dp into
-saturation. The virtual grounds now sit 43 mV below dump in that one case and
-within 9 mV elsewhere.
+Integrator
+~~~~~~~~~~
 
 The integrator amplifier is a pfet pair (w=96 l=4, 100 nA per side) with nfet
-loads. A CMFB of two pfet pairs (vsp and vsn against vcmi, 25 nA tails) sets
-the load gate, which holds the vsp/vsn CM at vcmi. Each side has 50 pF
-(cap_mim_m3_1 stacked on cap_mim_m3_2) from the output to its virtual ground,
-with the middle plate on the virtual ground. The amplifier current is set by
-the recovery after each CHhp swap rather than by gain. The closed-loop output
-impedance is about 280 kohm, so a 72 fC swap settles to 1 mV in under 7 us.
+loads. Each side has 50 pF (cap_mim_m3_1 stacked on cap_mim_m3_2) from the
+output to its virtual ground, with the middle plate on the virtual ground. The
+amplifier current is set by the recovery after each CHhp swap rather than by
+gain.
+
+Common-mode loops
+~~~~~~~~~~~~~~~~~
+
+Two loops hold the servo's common-mode levels, and both are brought out as
+port pairs (cmn_out/cmn_in, cml_out/cml_in) that the top level ties together,
+so that the loop-gain bench can open them.
+
+The integrator's CMFB compares vsp and vsn with vcmi in two pfet pairs (25 nA
+tails) and drives the amplifier loads from the diode at cmn. In common mode, Cs
+only reaches the floating virtual grounds, so the outputs carry little
+capacitance of their own. The loop then crossed near 60 kHz, next to the pole
+of the large load gates at cmn, with 34 degrees of margin at tt. A 6 pF MIM
+capacitor from each output to vss moves the crossing to about 18 kHz, for 66
+degrees or more at every corner.
+
+The Gm output loop compares dp and dn with dump in two small pfet pairs and
+sets the load gates at cml through a diode. It holds the divider inputs near
+the dump level, and the ladder then holds the virtual grounds there too. Its
+loop gain is set by the load current times the ladder's resistance to dump,
+and both follow the same weak-inversion current, so it is near one at every
+corner (-0.8 to -3.4 dB). The ladder holds dp and dn near dump on its own, and
+the loop halves what is left. We first sensed the virtual grounds directly,
+and at 70 C with rng = 1 their junction leakage exceeded what the 1/100 branch
+can carry, so that loop drove dp into saturation. A mirror load with gain at
+cml oscillated near 800 Hz, which is why cml is a plain diode.
+
+Reset
+~~~~~
 
 Reset (rsti = 1) ties each virtual ground to dump, shorts the two virtual
-grounds together and shorts vsp to vsn. The virtual-ground switches are
-nfets, since those nodes sit near 0.4 V. When open they see almost no voltage,
-so their subthreshold leakage stays small.
+grounds together and shorts vsp to vsn. The virtual-ground switches are nfets,
+since those nodes sit near 0.4 V. When open they see almost no voltage, so
+their subthreshold leakage stays small.
 
 Connections and currents
 ------------------------
 
-==========  =========================================================
-Port        Use
-==========  =========================================================
-outp, outn  sensing pair gates (CM vocm)
-vsp, vsn    integrator outputs, CM vcmi, drive CHhp and the aux pair
-vcmi        CMFB reference (gates only)
-in_srv      100 nA sunk by the bias block, supplied by a pfet diode
-ip_srv      100 nA sourced by the bias block into an nfet diode
-rng         0 for D = 10 (EEG), 1 for D = 100 (ECG)
-rsti        reset, active high
-==========  =========================================================
+==================  ==========================================================
+Port                Use
+==================  ==========================================================
+outp, outn          amplifier outputs, through the input chopper to the pair
+vsp, vsn            integrator outputs, CM vcmi, drive CHhp and the aux pair
+vcmi                CMFB reference (gates only)
+rsti, rstib         reset, active high, and its complement
+rng, rngb           0 for D = 10 (EEG), 1 for D = 100 (ECG), and complement
+sph1, sph2          servo chopper phases (straight, crossed), non-overlapping
+sph1b, sph2b        their complements, for the transmission gates
+cmn_out, cmn_in     integrator CMFB output and load gates, one net above
+cml_out, cml_in     Gm output loop output and load gates, one net above
+in_srv              100 nA sunk by the bias block, supplied by a pfet diode
+ip_srv              100 nA sourced by the bias block into an nfet diode
+==================  ==========================================================
 
 The block draws 100 nA from ip_srv and about 380 nA from vdd (including the
 100 nA through the in_srv diode), 0.48 uA in total. The in_srv node sits 0.86
@@ -87,22 +149,59 @@ Main devices
 Device                   Size                                       Reason
 =======================  =========================================  ==================================================
 Xnb, Xn1, Xp1, Xn2, ...  unit w=2 l=8 fingers                       100 nA / 14 / 10 / 10 = 71 pA by ratios only
-Xcore_p, Xcore_n         pfet_01v8 w=80 l=10 nf=8, bulk on tail     offset, low ``|Vgs|`` for tail headroom at 1.62 V
-Xload_p, Xload_n         nfet_01v8 w=40 l=20 nf=4                   offset of the load pair
+Xgin_*                   nfet and pfet w=0.42 l=0.15                input chopper, transmission gates
+Xgout_*                  nfet_01v8 w=0.42 l=0.15                    output chopper near the dump level
+Xcore_p, Xcore_n         pfet_01v8 w=16 l=2 nf=2, bulk on tail      small gate charge, ``|Vgs|`` low for the tail
+Xload_p, Xload_n         nfet_01v8 w=40 l=20 nf=4                   Gm loads, inside the chopper
 Xsh0, Xeeg, Xser, ...    nfet_01v8 ladder, w=1 l=20 units           divider of 10 or 100 by W/L ratios
 Xrep                     nfet_01v8 w=16 l=4 nf=4 on dump            ladder limit near 1/8 of the tail
 Xdump                    nfet_01v8 w=8 l=2 nf=4                     dump level near 0.4 V at 25 nA
 Xcma_*, Xcmb_*           pfet_01v8 w=2 l=4, 0.7 nA tails            Gm output CM loop
 Xcml                     nfet_01v8 w=144 l=2 nf=12                  loads match the core current at balance
-Xamp_p, Xamp_n           pfet_01v8 w=96 l=4 nf=8                    offset, low ``|Vgs|`` for tail headroom
-Xamp_load_p, _n          nfet_01v8 w=32 l=8 nf=8                    offset, 100 nA per side
+Xamp_p, Xamp_n           pfet_01v8 w=96 l=4 nf=8                    offset (unchopped), low ``|Vgs|`` for the tail
+Xamp_load_p, _n          nfet_01v8 w=32 l=8 nf=8                    offset (unchopped), 100 nA per side
 Xcs1/Xcs2                cap_mim_m3_1 + m3_2, 111.65 x 111.65 um    50 pF per side
+Xcc_p, Xcc_n             cap_mim_m3_1, 55 x 55 um                   about 6 pF, CMFB loop compensation
 Xrst_gp, _gn, _gg        nfet_01v8 w=0.42 l=0.5                     small junctions on the pS nodes
 =======================  =========================================  ==================================================
 
 Measured
 --------
 
+In the whole amplifier
+~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of the project's benches on the schematic, 2026-12-24, each with
+``signoff sim signoff/dilvox.toml BENCH --corner CORNER --samples 0`` unless
+the row says otherwise. The loop margins hold for both ranges, both clock
+levels and both states of the servo chopper's divider, which gave the same
+margins to within 2 degrees (the Gm output loop's figure is printed as 180
+degrees because its loop gain never reaches 0 dB).
+
+=============================================  ==========  ==========  ==========
+Figure                                         tt          ss_cold     ff_hot
+=============================================  ==========  ==========  ==========
+pm_servo, servo loop (deg, stability)          89.8        89.9        89.6
+pm_cm, integrator CMFB (deg, stability)        67.9        69.9        65.7
+Gm output loop, peak loop gain (dB)            -1.0, -1.9  -2.8, -3.4  -0.8, -1.9
+  (EEG, ECG; stability)
+servo DC gain vs/vout, EEG, ECG (dB)           51.5, 44.9  48.6, 43.3  51.2, 35.1
+servo_hold drift, 3 mV in (uV)                 0.16        0.023       0.48
+offset, no mismatch (uV)                       0.003       0.001       not run
+=============================================  ==========  ==========  ==========
+
+In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
+bench current, outp/outn held at vdd/2 by sources, servo phases from pulse
+sources with 1 ns edges and 1 ns gaps, three mismatch seeds), the input port
+loads outp with 40 fF, and the chopper's differential charge reached Cs as
+about 0.0004 fC per swap (from the servo's rate with swaps every 1.6 ms
+against every 50 us).
+
+First build, Gm not chopped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below were measured on the first build, with the w=80 l=10 pair
+and no chopper, and were not repeated on the chopped servo.
 Scratch runs, not part of the sign-off, all with gmin = 1e-15. The testbench
 drives outp/outn from ideal sources at vdd/2, feeds in_srv and ip_srv with
 ideal 100 nA sources, sets vcmi to 0.40 V (tt), 0.45 V (ss) or 0.35 V (ff) and
@@ -110,7 +209,7 @@ loads vsp/vsn with 2 pF each. gm_s comes from the ramp of vsp - vsn over 0.2
 to 2 s after reset with +5 mV and -5 mV at the input, as Cs times the slope
 difference over 10 mV. The DC transfer uses the ladder's DC path: a sweep of
 outp gives the servo DC gain vs/vin and, against vgp - vgn, the amplifier
-gain. The Python drivers in /tmp/dv_servo/ write and run the decks.
+gain.
 
 =====================================================  ===============  ===============  ===============  ======================
 Figure                                                 tt               ss 1.62 V 0 C    ff 1.98 V 70 C   Deck
@@ -159,7 +258,7 @@ Design failures met
   senses dp/dn.
 * A mirror-loaded CM stage with gain at cml oscillated near 800 Hz, because
   the cml pole (large load gates) fell below the crossover. A diode output
-  with a loop gain of about 4 is stable.
+  is stable, with a loop gain near one.
 * The first chain used l=4 units. Drain-voltage differences made the tail
   +20 % at ff and gm_s spread 118 to 167 pS. With l=8 and one more unit in the
   first step the spread is 98 to 133 pS.
@@ -171,3 +270,9 @@ Design failures met
   conductance, and with the first amplifier (192 um2 pair) the mismatch runs
   gave 0.49 mV (rng = 0) and 1.0 mV (rng = 1). The larger amplifier devices
   brought this to 0.37 and 0.46 mV.
+* The offsets of the unchopped Gm pair and its loads set the servo's null one
+  to one, and the residual offset with it (``doc/failures/servo_null.rst``).
+  The Gm is now chopped at clk/32.
+* The integrator's CMFB crossed near 60 kHz with 34 degrees of margin, next to
+  the pole of the load gates at cmn. 6 pF from each output to vss brought it to
+  66 degrees or more (``doc/failures/servo_cmfb_margin.rst``).

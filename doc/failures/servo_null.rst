@@ -3,8 +3,8 @@ The servo's own null sets the residual offset
 
 Symptom
   With the offset bench started at the servo's chopped equilibrium, mismatch samples at
-  ss_cold and 0 C show residual offsets up to 49 uV against the 15 uV limit. The equilibrium
-  itself is right: in those runs the servo output stands still over the window.
+  ss_cold and 0 C showed residual offsets up to 49 uV against the 15 uV limit. The equilibrium
+  itself was right: in those runs the servo output stood still over the window.
 
 Cause
   In chopped operation the servo integrates the mean output against its own null and settles
@@ -12,12 +12,9 @@ Cause
   The chopped search for the null (``benches/equilibrium_search.inc``) found 0.60, 0.09,
   -0.15, 1.58, -0.80 and 4.62 mV at the output in six samples, and the measured runs that
   started there gave 5.3, 5.0, 2.6, 17.1, 6.6 and 49 uV (``signoff sim signoff/dilvox.toml
-  offset --corner ss_cold --samples 6 --at temp=0`` on 2026-12-24). Where the null is small, the measured offset sits about 0.4 mV (output)
-  from it, which is how closely the search finds the null. The spread of about 2 mV is more
-  than the 1.5 mV that the limit leaves. CI's whole run of the same day, ten samples at each
-  temperature, adds two samples at 0 C whose nulls are 70 and -39 mV (781 and 433 uV), far
-  outside what the thresholds explain and outside the Gm's linear range; they are not traced
-  yet.
+  offset --corner ss_cold --samples 6 --at temp=0`` on 2026-12-24). CI's whole run of the same
+  day, ten samples at each temperature, added two samples at 0 C whose nulls were 70 and
+  -39 mV (781 and 433 uV).
 
   Which devices set it was measured at tt without mismatch, by putting 1 mV in series with one
   gate at a time and finding the null again with the same search:
@@ -33,19 +30,22 @@ Cause
   output common-mode sensor, ``Xcma_sig``   below 0.01 mV
   ========================================  ==========================
 
-  So the Gm pair and its loads carry the null one to one, and the divider, which a first
-  estimate had blamed, does not count: its terminals sit at nearly one voltage, so its split
-  hardly depends on its thresholds. Two attempts on the divider, made before this was
-  measured, did not help: ladder units as stacks of four (16 times the area) gave nulls from
-  -15 to 21 mV and halved the servo's rate, and a ladder 16 times wider gave -20 to 18 mV
-  (six to eight samples each at ss_cold and 0 C). Why they made it worse was not traced; the
-  wider ladder lowers the gain of the Gm output's common-mode loop.
+  So the Gm pair and its loads carried the null one to one. The divider does not count: its
+  terminals sit at nearly one voltage, so its split hardly depends on its thresholds.
 
-Fix (not made yet)
-  Sixteen times the area of the Gm pair and its loads would bring the spread to about a
-  quarter, but would put about 100 pF of gate on the amplifier's outputs. The way out is to
-  chop the servo's Gm, from its input to the divider's input, at a low rate derived from clk
-  (about 100 Hz, where the switches' charge injection into the pA nodes stays below the
-  signal currents), so that the pair's and loads' offsets reach the integrator as a square wave
-  that it averages away. That adds a clock divider to dilvox_ctrl and changes the plan, so it
-  waits for its own review. The offset row stays open.
+Attempts
+  1. Ladder units as stacks of four (16 times the area): nulls from -15 to 21 mV, and the
+     servo's rate halved (six to eight samples at ss_cold and 0 C).
+  2. A ladder 16 times wider: nulls from -20 to 18 mV (same samples). Why both made it worse
+     was not traced; the wider ladder lowers the gain of the Gm output's common-mode loop.
+  3. The Gm chopped at clk/32 from its gates to the divider's input, with the pair cut to
+     w=16 l=2 per side (40 fF at its input port), and the search adapted to the servo
+     chopper. This is the present design; its figures are in the servo's block document.
+
+Fix
+  The chopped Gm turns the pair's and loads' offsets into a square wave on Cs, so only the
+  amplifier's offset through the divider, the servo chopper's charge injection and the leakage
+  at the virtual grounds remain in the null. In a scratch run of the servo alone at ss_cold and
+  0 C (three mismatch seeds, swaps every 1.6 ms against every 50 us), the chopper's injection
+  reached Cs as about 0.0004 fC per swap (0.004 fC at the divider's input), which is
+  about 3 uV of null at the output.
