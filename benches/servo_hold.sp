@@ -1,8 +1,10 @@
-* Dilvox servo hold: 3 mV DC in, servo started where it cancels it, output must stay put
+* Dilvox servo hold: DC in, servo started where it cancels it, output must stay put
 .param vdd=1.8 ibias=250n range_level=0
+* electrode offset; the datasheet's range comes from runs with --at electrode_offset=...
+.param electrode_offset=3m
 .include dut.inc
 .include equilibrium.inc
-Vsig sigp cm dc 3m
+Vsig sigp cm dc {electrode_offset}
 
 .control
 .include equilibrium_search.inc
