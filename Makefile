@@ -45,11 +45,11 @@ plots:
 nodesets:
 	$(PYTHON) benches/make_nodesets.py
 
+comma := ,
+space := $(subst ,, )
+
 # the short benches once at the crossings of the ranges, outside CI (doc/crossings.rst)
 CROSSING_CORNERS := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high ff_hot_low_supply_rc_high
 CROSSING_BENCHES := ac_eeg ac_ecg stability startup supply
 crossings:
-	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
-	  tail -n 20 build/crossings/$$bench.$$corner.log | grep -v '^Not a sign-off'; done; done
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j 4 --out build/crossings

@@ -6,14 +6,17 @@
 Xpb in_srv in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * core tail chain from ip_srv, 100 nA / 14 / 10 / 10 = 71 pA
-* Unit devices (w=2 l=8 per finger) throughout, so gm_s follows the bias
-* current and the ratios, not a threshold voltage. The long channel keeps
-* the drain-voltage error of each step small.
-Xnb ip_srv ip_srv vss vss sky130_fd_pr__nfet_01v8 w=28 l=8 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
+* Unit devices (w=2 l=8) throughout, so gm_s follows the bias current and the
+* ratios, not a threshold voltage. The long channel keeps the drain-voltage
+* error of each step small. The diodes are m= copies of the unit, because the
+* kit scales its corner threshold shift with a device's total width, and a
+* multi-finger diode drifted 1.45 times against its single-finger mirror over
+* the corners. mult= gives the copies the mismatch of that many units.
+Xnb ip_srv ip_srv vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14 mult=14
 Xn1 p1 ip_srv vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+Xp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 Xp1u n2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+Xn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 Xn2u p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp2_tail ctail p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
