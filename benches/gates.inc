@@ -1,7 +1,7 @@
 * worst switch gate against its rail, printed as gate_rail_mv
 let supply = v(vdd)
 let worst = 0
-foreach net ph1 ph1b ph2 ph2b rsti rstib rng rngb
+foreach net ph1 ph1b ph2 ph2b sph1 sph1b sph2 sph2b rsti rstib rng rngb
   let level_now = v(xdut.$net)
   let distance = (supply - abs(2 * level_now - supply)) / 2
   if distance > worst

@@ -81,7 +81,8 @@ First review
      - medium
      - No current division, so the output slews at about 2 V/ms. The bench runs in the ECG
        range with the 10 mV step applied at release.
-     - ``zin`` prints ``settle_pct``, held to 2% by a row of the project's own.
+     - ``zin`` prints ``drift_pct``, the output's movement across the window from a settled
+       start, held to 2% by a row of the project's own (``zin_settled``).
    * - 9
      - Current division left nA in the OTA's output branch, which cannot carry the chopped
        offset current gm1 Vos.
@@ -129,3 +130,116 @@ Second review
      - The Gm output has its own common-mode loop, and reset ties the virtual grounds to its
        reference.
      - ``hp_eeg`` and ``hp_ecg`` over mismatch samples at ff_hot (rows of the project's own).
+
+Review of the first build
+-------------------------
+
+The first build was reviewed again with its netlists, waveforms and a whole CI run. Each
+repair below was shown by a run at tt or ss_cold. The plan was then changed and given to
+one reviewer who saw only the specification and the changed plan, who reported findings
+13 to 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a 2 us maximum step and 100 ns bench edges, clk and all four phases crossed
+       mid-rail within 0.05 ns of each other, so the break-before-make gap and the switches'
+       charge injection were not simulated. In the same runs the reset synchroniser flipped
+       with rst low, which cleared the servo preset in servo_hold at ss_cold.
+     - high
+     - The clock enters through a kit buffer from a 1 ns source edge (``benches/clock.inc``),
+       which puts time points inside every edge, and xmu=0.4 damps the trapezoidal ringing on
+       the flops' internal nodes (doc/failures/clock_edges.rst).
+     - ``released_check.inc`` in every transient bench stops the run when rsti leaves its
+       released state after release, so a flipped run gives no figure.
+   * - R2
+     - The amplifier inverted: +3 mV in gave -285 mV out.
+     - high
+     - The top level takes outn of the drawn core as the output that falls as vgp rises, and
+       CHfb feeds it back to vgp.
+     - ``chopped`` prints the in-phase gain, and gain40_db comes from the signed gain, so an
+       inverting amplifier fails ``function_tt`` and ``function``.
+   * - R3
+     - The OTA gates floated on pseudo-resistors of 3e17 ohm, 0.2 V below vcmi and moving
+       with gmin.
+     - high
+     - Biased nfet elements in an isolated p-well tied to vcmi, from a replica
+       (doc/failures/gate_bias_leakage.rst). The offset and servo_hold runs start from the
+       gate level that these hold.
+     - ``gate_cm_frozen`` and ``gate_cm_chopped`` (50 mV), rows of the project's own.
+   * - R4
+     - The ripple over the mismatch samples at ss_cold reached 63 mV, far more than the
+       input pair's area explains.
+     - high
+     - The gate bias above, and mult=13 on the OTA's m=13 sinks, whose shared mismatch draw
+       gave them the spread of one unit (doc/failures/ota_chopped_offset.rst).
+     - ``ripple`` (10 mV on every sample of the offset row), a row of the project's own.
+   * - R5
+     - Three covering tests covered nothing: no bench released the servo from reset
+       (finding 4), levels.inc was missing from three benches (finding 3), and the mismatch
+       high-pass rows gave no value in six of ten samples (finding 12).
+     - medium
+     - The offset bench ends with a release run that prints the servo output at release and
+       2 ms later. levels.inc is in offset, servo_hold and startup. The aux degeneration no
+       longer uses res_xhigh_po, whose model overflowed.
+     - ``offset`` (``release_step_uv``), ``hp_eeg_mismatch`` and ``hp_ecg_mismatch``.
+   * - R6
+     - The electrode offset that the servo can cancel was not stated.
+     - medium
+     - Measured with the servo-hold bench at several DC inputs and stated in the README's
+       ports and the datasheet.
+     - ``servo_hold`` with ``--at electrode_offset=...``, run outside CI.
+   * - R7
+     - ac_eeg, ac_ecg and offset reached their operating point only through ngspice's
+       transient fallback, from the false state of the floating gates
+       (doc/failures/cmfb_false_state.rst).
+     - medium
+     - The gate bias of R3 removes that state. Every explicit .op of the frozen benches
+       converges directly.
+     - ``gate_cm_frozen``, and every frozen bench's gain.
+   * - 13
+     - A gate-bias element of 10 Gohm drains the DC differential that the aux pair needs in
+       a frozen run, so the frozen servo loop gains a second integrator (pm_servo about 22
+       degrees, peaking in ECG).
+     - high
+     - The element is 2.4 to 2.9 Tohm at 0 and 27 C. At 70 C the zero-bias junction of its
+       gate-side diffusion brings it to 0.6 Tohm, below the plan's 1 Tohm, and no element with
+       a diffusion on the gate node can do better in this model.
+     - ``pm_servo`` and ``hp_ecg`` at every corner, and the gate common-mode rows.
+   * - 14
+     - The offset run started the Miller integrator at the peak of its chopped-offset
+       triangle, which left about 10 uV in the window's mean.
+     - high
+     - The offset and servo-hold benches start Cm at the triangle's midpoint, and the offset
+       bench prints the difference between the window's two halves.
+     - ``offset`` over its samples, with ``half_diff_uv``.
+   * - 15
+     - The Zin bench could not pass its own settling check from an uncorrected 1 V output.
+     - medium
+     - The bench starts with the outputs at their settled 1 V and the servo at its
+       zero-input equilibrium.
+     - ``zin`` and ``zin_settled``.
+   * - 16
+     - With clk held, the divide-by-32's flops hold whatever the .op leaves them, so the
+       frozen servo chopper may sit at mid-rail.
+     - medium
+     - The frozen benches set every state node of dilvox_ctrl with .nodeset, generated by
+       ``benches/make_nodesets.py``, and the loop-gain bench runs with the divider's last
+       stage set each way and checks it.
+     - ``gate_rail_mv`` and the servo phase check in every frozen bench, and the two-state
+       ``stability`` run.
+   * - 17
+     - The high-pass budget counted the MIM spread and the fall of gm_s with temperature
+       apart. They cancel at the locked corners and add at the crossings.
+     - medium
+     - The terms are budgeted as their signed product at each corner and crossing
+       (doc/highpass_spread.rst), and the servo's mirror diodes are unit copies.
+     - ``hp_eeg`` and ``hp_ecg`` at every corner, their mismatch rows at ff_hot, and the
+       crossings run (doc/crossings.rst).
