@@ -56,12 +56,13 @@ window allows and the 1.6 times that the plan aims at. The ECG range gives 0.035
 Where the spread comes from
 ---------------------------
 
-* The servo current moves by 1.45 times between ss_cold and ff_hot. ip_srv from the bias
-  block moves by only 0.97 to 1.03. The rest is the servo's mirror chain, whose diodes are
+* The servo current moved by 1.45 times between ss_cold and ff_hot. ip_srv from the bias
+  block moves by only 0.97 to 1.03. The rest was the servo's mirror chain, whose diodes were
   multi-finger devices (nf=14 and nf=10) mirrored into single fingers. The kit scales its
   corner threshold shift with the total width, so the ratios drift at ss and ff. With the
   three diodes built as m= copies of the w=2 l=8 unit (a scratch copy of the servo), the
   current moves by only 0.91 to 1.08 and the six runs give 0.403 to 0.576 Hz (1.43 times).
+  The servo now has those diodes (see below).
 * The divider's effective ratio moves by 1.23 times (0.0873 to 0.107). It was not traced
   further. It belongs to the servo, as does the current chain.
 * K moves the other way. The auxiliary pair's triode degeneration has its highest
@@ -87,3 +88,20 @@ above 0.65 Hz, so hp_eeg_mismatch is not met. With unit mirror diodes every samp
 the window. The sample spread of T_s (about +-8 %) is the servo's mirror chain at pA. K is
 tight except in seed 9 (1.417), where the frozen servo output sits far out to cancel the
 OTA's offset through the auxiliary pair.
+
+With unit mirror diodes
+-----------------------
+
+The servo's three mirror diodes are now m= copies of the w=2 l=8 unit, with mult= so that
+each copy set carries the mismatch of that many units. The project's own benches then give
+(``signoff sim signoff/dilvox.toml ac_eeg ac_ecg --samples 10``, schematic, 2026-12-24):
+
+=========================  ==========  ==========  ==========  ===============================
+Row                        tt          ss_cold     ff_hot      ff_hot, samples 1 to 10
+=========================  ==========  ==========  ==========  ===============================
+hp_eeg (0.35 to 0.65 Hz)   0.500       0.404       0.573       0.494 to 0.625
+hp_ecg (35 to 65 mHz)      49.3        39.4        53.2        43.6 to 57.0
+=========================  ==========  ==========  ==========  ===============================
+
+Over the locked corners the EEG corner spreads by 1.42 times, and every mismatch sample
+lies inside the window. The crossings are in doc/crossings.rst.
