@@ -35,21 +35,9 @@ Cinp yp 0 1p
 Cinn yn 0 1p
 
 * operating point
-* The OTA gates hang on pseudo-resistors of a Tohm or more, and Newton from zero or from the
-* supply ramp of the transient .op leaves them near 0.7 V with the pair's tail at vdd. The
-* node sets are the released levels of the whole amplifier at each supply, and a noiseless
-* 1e15 ohm shunt on every node lets the first pass converge from them.
-.nodeset v(xp)={vdd / 2} v(xn)={vdd / 2}
-+ v(in_ota1)={vdd < 1.71 ? 0.530 : vdd > 1.89 ? 1.026 : 0.764}
-+ v(in_ota2)={vdd < 1.71 ? 0.463 : vdd > 1.89 ? 0.953 : 0.695}
-+ v(ip_ota1)={vdd < 1.71 ? 0.982 : vdd > 1.89 ? 0.932 : 0.956}
-+ v(ip_ota2)={vdd < 1.71 ? 1.076 : vdd > 1.89 ? 1.037 : 1.054}
-+ v(ip_cmfb1)={vdd < 1.71 ? 0.572 : vdd > 1.89 ? 0.488 : 0.536}
-+ v(cmc)={vdd < 1.71 ? 0.616 : vdd > 1.89 ? 1.122 : 0.854}
-+ v(vcmi)={vdd < 1.71 ? 0.445 : vdd > 1.89 ? 0.354 : 0.405}
-+ v(xcore.vgp)={vdd < 1.71 ? 0.188 : vdd > 1.89 ? 0.182 : 0.193}
-+ v(xcore.vgn)={vdd < 1.71 ? 0.188 : vdd > 1.89 ? 0.182 : 0.193}
-.option itl1=5000 rshunt=1e15
+* The gate bias elements hold vgp and vgn at vcmi, so Newton from zero finds the working point
+* with no node set. The long first pass keeps it from falling back on gmin stepping.
+.option itl1=5000
 
 .control
 set filetype=ascii

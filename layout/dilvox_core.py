@@ -153,9 +153,10 @@ class Pin:
 class Row:
     """Transistors side by side; channel nodes and wells to one side, gates to the other.
 
-    Each device is (cell, channel nets left to right, gate net, bulk net). A flipped row is
-    mirrored, so its gates face up. tracks, where given, orders the channel side's tracks from
-    the row outward.
+    Each device is (cell, channel nets left to right, gate net, bulk net). The gate net can also
+    be a tuple with one net for each finger, whose gates the generator leaves apart. A flipped
+    row is mirrored, so its gates face up. tracks, where given, orders the channel side's
+    tracks from the row outward.
     """
 
     def __init__(self, name, devices, flipped=False, gap=1.4, tracks=None):
@@ -167,7 +168,7 @@ class Row:
         for _, channel_nets, gate_net, bulk_net in self.devices:
             toward_channel += list(channel_nets) + [bulk_net]
             if gate_net:
-                toward_gates.append(gate_net)
+                toward_gates += [gate_net] if isinstance(gate_net, str) else list(gate_net)
         if self.tracks:
             if set(self.tracks) != set(toward_channel):
                 raise SystemExit(f"{self.name}: tracks {self.tracks} differ from its nets")
@@ -198,10 +199,13 @@ class Row:
                 point = transform * db.DPoint(pad.center().x, y)
                 drawing.via1(point.x, point.y)
                 toward_channel.append(Pin(net, point.x, point.y))
-            for pad in cell.gate_pads:
+            gate_nets = [gate_net] * len(cell.gate_pads) if isinstance(gate_net, str) else gate_net
+            if len(gate_nets) != len(cell.gate_pads):
+                raise SystemExit(f"{self.name}/{name}: {len(cell.gate_pads)} gate pads, {len(gate_nets)} nets")
+            for pad, net in zip(cell.gate_pads, gate_nets):
                 point = transform * db.DPoint(pad.center().x, pad.top - 0.16)
                 drawing.via1(point.x, point.y)
-                toward_gates.append(Pin(gate_net, point.x, point.y))
+                toward_gates.append(Pin(net, point.x, point.y))
             # well or substrate tap at the guard ring's corner
             point = transform * db.DPoint(*cell.bulk)
             drawing.mcon(point.x, point.y)
@@ -528,17 +532,17 @@ def modulator_rows():
     input_n, input_p = chopper("inp", "inn", "cinp", "cinn")
     feedback_n, feedback_p = chopper("fbp", "fbn", "cfbp", "cfbn")
     servo_n, servo_p = chopper("vsp", "vsn", "vap", "van")
-    # The elements and the replica share one isolated p-well on vcmi, with the gate node on
-    # each element's middle diffusion. The replica's drain track lies next to the row, so the
-    # gate tracks have vcmi beside them instead.
-    elements = (fingers("element_n", 2, "vcmi", "vgp", "gate_bias", "vcmi")
-                + fingers("replica_n", 15, "vcmi", "gb_drain", "gate_bias", "vcmi")
-                + fingers("element_n", 2, "vcmi", "vgn", "gate_bias", "vcmi"))
+    # The elements, their reset switches and the replica share one isolated p-well on vcmi.
+    # Each element and its reset switch are the two gates of one cell, with the gate node on
+    # the shared middle diffusion. The replica's drain track lies next to the row, so the gate
+    # tracks have vcmi beside them instead.
+    elements = [("element_n", ("vcmi", "vgp", "vcmi"), ("gate_bias", "rsti"), "vcmi")]
+    elements += (fingers("replica_n", 15, "vcmi", "gb_drain", "gate_bias", "vcmi")
+                 + [("element_n", ("vcmi", "vgn", "vcmi"), ("rsti", "gate_bias"), "vcmi")])
     elements_tracks = ["gb_drain", "vcmi", "vgp", "vgn"]
     sinks = series("replica_sink_n", ["gb_ref", "gb_sink_1", "gb_sink_2", "gb_sink_3", "vss"], "vcmi", "vss")
     follower = [("replica_sink_n", ("gate_bias", "vss"), "vcmi", "vss"),
-                ("follower_n", ("vdd", "gate_bias"), "gb_drain", "vss"),
-                ("reset_n", ("vdd", "gate_bias"), "rsti", "vss")]
+                ("follower_n", ("vdd", "gate_bias"), "gb_drain", "vss")]
     sources = (fingers("replica_diode_p", 10, "vdd", "gb_ref", "gb_ref", "vdd")
                + [("replica_source_p", ("gb_drain", "vdd"), "gb_ref", "vdd")])
     upper = [Row("feedback_chopper_p", feedback_p + servo_p, flipped=True),

@@ -18,10 +18,9 @@ mos switch_n sky130_fd_pr__nfet_01v8_lvt 2.5 0.15 1
 mos switch_p sky130_fd_pr__pfet_01v8_lvt 2.5 0.35 1
 device mim_unit sky130_fd_pr__cap_mim_m3_1 w 7.6 l 7.6
 mos element_n sky130_fd_pr__nfet_01v8 0.5 20 2
-mos replica_n sky130_fd_pr__nfet_01v8 10 0.5 15
+mos replica_n sky130_fd_pr__nfet_01v8 5 0.5 15
 mos replica_sink_n sky130_fd_pr__nfet_01v8_lvt 0.42 20 1
 mos follower_n sky130_fd_pr__nfet_01v8_lvt 1 1 1
-mos reset_n sky130_fd_pr__nfet_01v8 0.42 0.5 1
 mos replica_diode_p sky130_fd_pr__pfet_01v8 1 1 10
 mos replica_source_p sky130_fd_pr__pfet_01v8 0.5 20 1
 

@@ -10,19 +10,22 @@ devices it extracts are the ones it drew. ``make layout`` writes
 
 .. image:: ../plots/layout_core.png
 
+The plot is drawn by ``doc/plots/make_layout_plot.py`` from the GDS of ``make layout``
+(2026-12-24).
+
 Floorplan
 ---------
 
 The cell has two columns with the wiring spines between them. On the left, from the top: the
 feedback and servo choppers (CHfb, CHhp), the capacitor array, the input chopper (CHin), the
-gate bias elements in their isolated p-well, the two rows of their replica bias (the nfet
-sinks, follower and reset switch, then the two pfets), and the four degeneration stacks of the
-CMFB pair on tail_p. On the right: the two rows of the input pair (the output cascodes share
-them), the tail with the bias diodes and the auxiliary pair, the top sources, the nfet bias
-stacks, the auxiliary pair's degeneration, the eight rows of folding sinks, the CMFB pairs and
-tails, and the four stacks of the pair on tail_n. Each CMFB pair thus has its sense and
-reference stacks together in one column. The CMFB degeneration devices (nfet_05v0_nvt) sit in
-rows of their own, each with its thick-oxide marker from the generator.
+gate bias elements with their reset switches in the isolated p-well, the two rows of their
+replica bias (the nfet sinks and the follower, then the two pfets), and the four degeneration
+stacks of the CMFB pair on tail_p. On the right: the two rows of the input pair (the output
+cascodes share them), the tail with the bias diodes and the auxiliary pair, the top sources,
+the nfet bias stacks, the auxiliary pair's degeneration, the eight rows of folding sinks, the
+CMFB pairs and tails, and the four stacks of the pair on tail_n. Each CMFB pair thus has its
+sense and reference stacks together in one column. The CMFB degeneration devices
+(nfet_05v0_nvt) sit in rows of their own, each with its thick-oxide marker from the generator.
 
 The auxiliary pair's degeneration is the stack of 14 pfet_01v8_lvt (w=0.42 l=20) between
 aux_sp and aux_sn, drawn as two rows of seven that meet at deg_mid. Every unit keeps its own
@@ -41,15 +44,17 @@ spine.
 Gate bias elements
 ------------------
 
-The two elements (nfet_01v8, two fingers of w=0.5 l=20) and the replica (15 fingers of w=10
-l=0.5) have their bulk on vcmi, so they share one isolated p-well. It is a deep n-well with
-an n-well ring on its edge (0.4 um outside, 1.2 um inside), and the ring's n-tap runs all the
-way round and is tied to vdd at its two upper corners. The p-well itself is tied to vcmi only
-through the devices' own guard rings. Each element has vgp or vgn on its middle diffusion,
-which is the smallest junction on the gate node. Every other n-well must stay 4.5 um from the
-deep n-well, and the rows above and below keep that distance through their channels. In the
-element row the replica's drain track (gb_drain) lies next to the devices, so vcmi, not
-gb_drain, runs beside the gate tracks.
+The two elements, the two reset switches (all nfet_01v8 w=0.5 l=20) and the replica (15 fingers
+of w=5 l=0.5) have their bulk on vcmi, so they share one isolated p-well. It is a deep n-well
+with an n-well ring on its edge (0.4 um outside, 1.2 um inside), and the ring's n-tap runs all
+the way round and is tied to vdd at its two upper corners. The p-well itself is tied to vcmi
+only through the devices' own guard rings. Each element and its reset switch are the two
+fingers of one generated cell. The generator contacts the two gates separately, so one takes
+gate_bias and the other rsti. The gate node vgp or vgn is their shared middle diffusion, which
+is the smallest junction we can put on it, and both outer diffusions are on vcmi. Every other
+n-well must stay 4.5 um from the deep n-well, and the rows above and below keep that distance
+through their channels. In the element row the replica's drain track (gb_drain) lies next to
+the devices, so vcmi, not gb_drain, runs beside the gate tracks.
 
 Matching structures
 -------------------
@@ -100,7 +105,7 @@ Sign-off
 
 The figures below come from ``signoff run signoff/dilvox_core.toml`` on 2026-12-24, at tt,
 ss_cold and ff_hot, with the cells' wire-load and bottom-plate capacitors removed (the
-extraction now supplies them).
+extraction now supplies them). LVS matches 148 devices and 24 ports.
 
 =====================================  ===========================================
 Check                                  Result
@@ -108,26 +113,31 @@ Check                                  Result
 DRC, KLayout deck and Magic            no violation
 LVS, Magic and netgen                  circuits match uniquely
 Area                                   163,400 um2 (483 x 338 um)
-Extracted wiring capacitance           7,673 fF in all
+Extracted wiring capacitance           7,537 fF in all
 Layout fault (single units' via4)      caught by LVS
 =====================================  ===========================================
 
 The row on the core alone is its input-referred noise density at 10 kHz
 (``benches/core_noise.sp``). The bench freezes the choppers in each phase through kit
 buffers, biases the core from the schematic bias block, holds the feedback and servo ports at
-vocm and vcmi, loads xp and xn with CHout, and includes the 10 kohm electrode resistors. Its
+vocm and vcmi, loads xp and xn with CHout, and includes the 10 kohm electrode resistors. It
+sets no node, because the gate bias elements hold vgp and vgn at vcmi and Newton finds that
+state from zero. There vgp and vgn sit 0.6 to 3.4 mV under vcmi. The output common mode sits
+50 to 100 mV above vocm, in the schematic as in the extraction, because the OTA's output
+branches take only about 160 nA from the controlled top sources at tt, not the 200 nA at
+which the CMFB pair is balanced. The bench stops if that distance exceeds 0.1 V. Its
 limit of 78 nV/rtHz is what the specification's 0.8 uVrms leaves the chopped core once the
 plan's unchopped terms (servo 0.13 uVrms, second stage and its bias 0.1 uVrms) are taken out,
 over the 99.5 Hz band. The plan's own allocation for this part (source resistors 19.5, CHin
 13 and the OTA with its noise gain 50 nV/rtHz) adds up to 55 nV/rtHz. The core meets that at
-tt and ss_cold, and misses it by 1.2 nV/rtHz at ff_hot.
+tt and ss_cold, and misses it by 1.3 nV/rtHz at ff_hot.
 
 ========  ======================================
 Corner    Noise at 10 kHz (nV/rtHz, worse phase)
 ========  ======================================
 tt        52.2
 ss_cold   50.8
-ff_hot    56.2
+ff_hot    56.3
 ========  ======================================
 
 Extracted loads
@@ -144,12 +154,34 @@ supplies by 86 fF (vgp) and 82 fF (vgn).
 
 The stack midpoint deg_mid carries 221 fF, almost all of it the fourteen n-wells to the
 substrate. Because deg_mid sits at the middle of a symmetric stack, that load only sees the
-common mode of aux_sp and aux_sn. The isolated p-well puts 178 fF between vcmi and vdd.
+common mode of aux_sp and aux_sn. The isolated p-well puts 117 fF between vcmi and vdd.
+
+In the amplifier
+----------------
+
+With the core listed in ``signoff/dilvox.toml`` by its layout (and the OTA no longer listed
+as a cell of its own), every amplifier bench simulates the extracted core. The benches name
+no net inside the core other than vgp and vgn, which keep their names in the extracted
+netlist, so their node sets and initial conditions apply unchanged. On 2026-12-24
+``signoff sim signoff/dilvox.toml ac_eeg --corner tt --samples 0`` and the same command for
+``chopped`` gave the figures below, next to the same benches run on the schematic.
+
+==================================  ===================  ==============
+Figure (tt)                         Extracted core       Schematic
+==================================  ===================  ==============
+ac_eeg gain at 10 Hz                40.02 to 40.04 dB    40.01 dB
+ac_eeg high-pass corner             0.502 Hz             0.500 Hz
+ac_eeg low-pass corner              138.9 Hz             142.3 Hz
+ac_eeg gate common mode             0.0008 mV            0.0015 mV
+chopped gain at 40 Hz               39.64 dB             39.64 dB
+chopped gate common mode            2.94 mV              3.09 mV
+==================================  ===================  ==============
+
+The low-pass corner is 2.4 % lower on the extraction, and the gain is within 0.03 dB. The
+chopped run takes 20 minutes on the extraction, against 13 on the schematic.
 
 What was not run
 ----------------
 
-The amplifier's benches in ``signoff/dilvox.toml`` have not yet run on the extracted core.
-Their node sets name the core's inner nets as in the schematic (``xdut.xcore.xota.fp``),
-while the extracted netlist is flat (``xdut.xcore.xota_fp``), so the node sets must be made
-again from the extracted netlist first. Antenna rules are not run.
+The amplifier benches on the extracted core have run at tt only, and only ac_eeg and chopped.
+Antenna rules are not run.
