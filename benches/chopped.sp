@@ -35,6 +35,24 @@ print gain_in_phase gain_quadrature gain_signed
 let gain40_db = 20 * log10(max(gain_signed, 1e-6))
 print gain40_db
 
+* chopper residual at the output once the tone is taken out: a 10 kHz triangle and a step at
+* each chopper edge, both larger where the output is large
+let tone_amplitude = 2 * tone * sqrt(out_sine * out_sine + out_cosine * out_cosine)
+let tone_fit = 2 * tone * (out_sine * sin(phase) + out_cosine * cos(phase))
+meas tran out_mean avg output from = $&t_start to = $&t_stop
+let residual = output - tone_fit - out_mean
+let window = (time ge t_start) * (time le t_stop)
+let near_peak = window * (abs(tone_fit) gt 0.9 * tone_amplitude)
+let near_zero = window * (abs(tone_fit) lt 0.1 * tone_amplitude)
+let peak_high = vecmax(residual * near_peak - 10 * (1 - near_peak))
+let peak_low = -vecmax(-residual * near_peak - 10 * (1 - near_peak))
+let zero_high = vecmax(residual * near_zero - 10 * (1 - near_zero))
+let zero_low = -vecmax(-residual * near_zero - 10 * (1 - near_zero))
+let residual_peak_pct = (peak_high - peak_low) / tone_amplitude * 100
+let residual_zero_pct = (zero_high - zero_low) / tone_amplitude * 100
+let tone_amplitude_mv = tone_amplitude * 1000
+print tone_amplitude_mv residual_peak_pct residual_zero_pct
+
 * gate common mode of the OTA against its reference, mean over the measured period
 let gate_offset = (v(xdut.xcore.vgp) + v(xdut.xcore.vgn)) / 2 - v(xdut.vcmi)
 meas tran gate_mean avg gate_offset from = $&t_start to = $&t_stop

@@ -94,7 +94,7 @@ foreach servo_state 0 1
     .include gates.inc
 
     * servo chopper: the divider's last stage as set, and its phases at the rails
-    let last_stage = v(xdut.xctrl.div5) > v(vdd) / 2
+    let last_stage = v(xdut.xctrl.div5) gt v(vdd) / 2
     if abs(last_stage - $servo_state) > 0.5
       echo Error: the divider's last stage is not in the state that the run sets
       quit
