@@ -9,8 +9,8 @@ Symptom
   with "the servo does not move the mean output towards its null".
 
   Runs: ``signoff sim signoff/dilvox.toml servo_hold --schematic --corner tt,ss_cold
-  --samples 0 --at electrode_offset=4.5m,6m`` on commit 2d6cf04 and the same with 8m and
-  12m at tt, 2026-12-24.
+  --samples 0 --at electrode_offset=4.5m,6m`` on commit c3c6a61, and the same with 8m and
+  12m at tt on commit 2d6cf04, 2026-12-24; the cells and the bench are the same in both.
 
 What was measured
   The search's coarse runs give the mean output against the servo preset. With 3 mV in, the
