@@ -189,7 +189,8 @@ one reviewer who saw only the specification and the changed plan, who reported f
      - The offset bench ends with a release run that prints the servo output at release and
        2 ms later. levels.inc is in offset, servo_hold and startup. The aux degeneration no
        longer uses res_xhigh_po, whose model overflowed.
-     - ``offset`` (``release_step_uv``), ``hp_eeg_mismatch`` and ``hp_ecg_mismatch``.
+     - ``servo_release`` (the release run's step, 15 uV on every offset sample),
+       ``hp_eeg_mismatch`` and ``hp_ecg_mismatch``.
    * - R6
      - The electrode offset that the servo can cancel was not stated.
      - medium
