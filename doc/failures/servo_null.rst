@@ -49,3 +49,8 @@ Fix
   0 C (three mismatch seeds, swaps every 1.6 ms against every 50 us), the chopper's injection
   reached Cs as about 0.0004 fC per swap (0.004 fC at the divider's input), which is
   about 3 uV of null at the output.
+
+  With the chopped Gm, the offset bench met the offset row on every sample:
+  ``signoff sim signoff/dilvox.toml offset --samples 10`` (ss_cold, 0 and 70 C, schematic,
+  commit 73da1e9, 2026-12-24) gave 0.013 to 5.1 uV at 0 C and 0.067 to 3.4 uV at 70 C, with
+  a ripple of 0.69 to 4.6 mV and a step at release of 1.3 to 9.3 uV.
