@@ -2,36 +2,61 @@
 .param vdd=1.8 ibias=250n range_level=0
 .include dut.inc
 .include frozen.inc
-* ngspice's .noise sets the circuit up again with internal source and drain nodes on every MOS
-* whose model has tnoimod=1, which no .nodeset names; its own .op then missed the released
-* state in the clk-high phase. A 1e15 ohm shunt from every node to ground (noiseless in ngspice,
-* at most 2 fA at these levels, as much as the junctions' gmin of 1e-15 S already carries) lets that .op converge directly.
-.option rshunt=1e15
 Vsig sigp cm dc 0 ac 1
 
 .control
 set filetype=ascii
 
-* clk high
-op
+* clk high, then clk low
+foreach clock 1 0
+  if $clock = 0
+    alterparam clock_high = 0
+    reset
+  end
+
+* The flops' latch pass devices (special_nfet_01v8, nrd = nrs = 0 in the kit's cells) get
+* noise-only source and drain nodes behind 1e3 S in the .op that noise makes for itself. Where
+* the held clock leaves a latch node floating, only gmin sets that pair's level, far below the
+* matrix's resolution, and the .op fails. Their charge-based noise model needs no such nodes.
+  altermod @m.xdut.xctrl.xsync1.x8.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xsync1.x20.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xsync2.x8.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xsync2.x20.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+
 * The transient fallback of the first .op can end in the false state of the common-mode
 * loops; a second .op started from it converges directly to the real one.
-op
+  op
+  op
 .include gates.inc
-noise v(outp, outn) vsig dec 20 0.1 20k 1
-setplot previous
-write noise_ph1.raw all
-
-* clk low
-alterparam clock_high = 0
-reset
-op
-op
-.include gates.inc
-set supply_level = $&supply
-noise v(outp, outn) vsig dec 20 0.1 20k 1
-setplot previous
-write noise_ph2.raw all
+  set supply_level = $&supply
+  noise v(outp, outn) vsig dec 20 0.1 20k 1
+  setplot previous
+  if $clock = 1
+    write noise_ph1.raw all
+  else
+    write noise_ph2.raw all
+  end
+end
 
 * supply current of a short chopped run, for the NEF
 alter @vclk[pulse] = [ 0 $supply_level 50u 1n 1n 49.999u 100u ]

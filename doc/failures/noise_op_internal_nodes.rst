@@ -17,18 +17,8 @@ Cause
   ``noise`` did not help: each analysis starts again from the nodesets.
 
 Fix
-  The noise bench sets ``.option rshunt=1e15``: a 1e15 ohm conductance from every node to
-  ground, which ngspice adds to the matrix without a noise source. At these node levels it
-  carries at most 2 fA, as much as the junctions' gmin of 1e-15 S already carries. With it the
-  .op inside ``noise`` converges directly at tt and at ff_hot (0.533 and 0.581 uVrms, runs of
-  ``signoff sim signoff/dilvox.toml noise --corner C --samples 0`` on 2026-12-24).
-  The clk-low phase, whose .op converged without the shunt too, gives the same estimate
-  with and without it at tt (0.5334 and 0.5338 uVrms with that phase in both places), so the
-  shunt does not move the figure. The shunt is set in the noise bench alone: in the offset
-  bench's search for the servo's operating point it changed the chopped runs (the preset
-  servo of the servo-hold bench collapsed at tt), so it was taken out there again.
-
-Still open
-  At ss_cold the clk-high .op inside ``noise`` still fails with the shunt, and with 1e14, 1e13
-  and 1e12 ohm or 20000 first-pass iterations (single-point runs of the same deck); the row
-  stays open in the sign-off's open items.
+  The bench first set ``.option rshunt=1e15``, which let the .op inside ``noise`` converge at tt
+  and ff_hot for a while but never at ss_cold, and stopped working at tt once the OTA gates got
+  their bias elements. The noise-only nodes that matter are those of the flops' latch pass
+  devices, and the nodesets were never the reason. The cause and the fix that replaced the
+  shunt are in *The .op inside .noise fails on the flops' floating latch nodes*.
