@@ -82,6 +82,12 @@ The converter that samples outp and outn must average two samples taken half a c
 apart. The chopped OTA offset leaves a triangle at 10 kHz on the output, and such a pair
 cancels it (see doc/design_review.rst, finding 11).
 
+The servo cancels a DC electrode offset of up to 3 mV at every corner with the output held
+within 15 uV (the servo_hold row). At 4.5 mV it no longer held the output (43 uV of drift at
+tt, 50 uV at ss_cold), which is less than the plan's range of about 10 mV and is an open item
+(doc/failures/electrode_offset_range.rst). Larger offsets, as dry electrodes give, need the
+coarse cancellation path and the fast-settle mode that are later work.
+
 ## Getting started
 
 The project needs the sign-off command `signoff` on the PATH (the project's sign-off, which
