@@ -36,9 +36,9 @@ Devices
    * - Xp1 to Xp4, pfet_01v8_lvt
      - w=2.5 l=0.35
      - shortest lvt pfet, gate area that balances the nfet's channel charge near vdd/2
-   * - Cw_ap, Cw_an, Cw_bp, Cw_bn
-     - 3 fF
-     - local wiring of the four gates
+
+The cell carries no wire loads. In the drawn core they come from the extraction, and the
+schematic top level gives CHout its own (Cw_chout_*).
 
 Measured
 --------

@@ -39,10 +39,9 @@ sit at vcmi in operation, so the open switch carries no current, and its charge 
 release is common mode. gate_bias does not move with rsti, so the frozen benches' released
 operating point is reached from the reset state in one Newton pass.
 
-Bottom-plate capacitance is added as 2 % of each MIM on its c1 node. The vg nodes carry
-250 fF of wiring each, about 150 fF for the top-plate strapping of a 10 x 10 unit array and
-100 fF for a 300 um run to the OTA pair. The bottom-plate nodes of Cin get 10 fF, those of
-Cfb 5 fF and vap/van 20 fF for their run to the auxiliary pair.
+The cell carries no wire loads or bottom-plate capacitors of its own. The modulator is part
+of the drawn core, and every sign-off bench takes those from the core's extracted layout
+(doc/blocks/dilvox_core.rst).
 
 Devices
 -------
@@ -80,22 +79,13 @@ Devices
    * - Xgb_follower, Xgb_follower_sink, nfet_01v8_lvt
      - w=1 l=1, and w=0.42 l=20 on vcmi
      - drives gate_bias from the replica's drain
-   * - Cbp_cinp, Cbp_cinn
-     - 240 fF
-     - 2 % bottom plate of 12 pF
-   * - Cbp_cfb*, Cbp_chp*
-     - 2.4 fF
-     - 2 % bottom plate of one unit
-   * - Cw_vgp, Cw_vgn
-     - 250 fF
-     - array strapping and the run to the OTA pair
 
 Measured
 --------
 
 Scratch runs, not part of the sign-off. The capacitance at vgp is the AC current of a source
 on vgp at 1 kHz with ph1 held on and every other port on a DC source, which includes Cin,
-Cfb, Chp and the wiring (``/tmp/dv_ctrl/mod_cap_<corner>.sp``, before the gate bias
+Cfb, Chp and the schematic's wiring of that time (``/tmp/dv_ctrl/mod_cap_<corner>.sp``, before the gate bias
 elements replaced the pseudo-resistors). The input
 resistance is the mean current of the inp source over one period with ideal 10 kHz phases
 (25 ns dead time), inp and inn at vdd/2 +- 5 mV and vgp/vgn held at 0.4 V by ideal sources in
