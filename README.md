@@ -79,7 +79,8 @@ integrator loops; the servo's own two common-mode loops have no probe yet.
 | ibias | analog in | 250 nA sunk by the IP from a source tied to vdd |
 
 The converter that samples outp and outn must average two samples taken half a chopper period
-apart. The chopped OTA offset leaves a triangle at 10 kHz on the output, and such a pair
+apart, each at least 5 us after a chopper edge, where the output steps by about 7 % of its level
+and recovers (doc/datasheet.rst, "Using the output"). The chopped OTA offset leaves a triangle at 10 kHz on the output, and such a pair
 cancels it (see doc/design_review.rst, finding 11).
 
 The servo cancels a DC electrode offset of up to 3 mV at every corner with the output held
