@@ -29,8 +29,8 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dilvox_core_devices.tcl > devices.log
 	$(PYTHON_EXE) layout/dilvox_core.py build/layout/dilvox_core_devices.gds build/layout/dilvox_core.gds
 
-# one bench at one corner while designing: make noise CORNER=ss_cold
-$(BENCHES):
+# one bench at one corner while designing, on the extracted core: make noise CORNER=ss_cold
+$(BENCHES): layout
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 cases:

@@ -92,8 +92,10 @@ coarse cancellation path and the fast-settle mode that are later work.
 ## Getting started
 
 The project needs the sign-off command `signoff` on the PATH (the project's sign-off, which
-runs every bench at every corner and judges its figures), ngspice 45, Python 3 and the SKY130
-PDK under `$PDK_ROOT`. On a fresh machine two commands do everything, set-up included:
+runs every bench at every corner and judges its figures), ngspice 45, Magic, Python 3, a Python
+with the KLayout module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) and the SKY130 PDK
+under `$PDK_ROOT`. `make layout` draws the core into build/layout, and every bench simulates
+it from its extracted layout. On a fresh machine two commands do everything, set-up included:
 
     make test       # installs pytest and patch where missing, runs the tests of the measurement code
     make signoff    # runs signoff on every configuration in signoff/, then prints the open items
@@ -106,7 +108,8 @@ one corner with `make BENCH CORNER=tt` (for example `make noise CORNER=ss_cold`)
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit for each block, and the top level `dilvox` |
+| cells/ | one hand-written SPICE subcircuit for each block, the drawn core `dilvox_core` and the top level `dilvox` |
+| layout/ | the drawn core: Magic's device cells and the klayout.db script that places and wires them |
 | benches/ | ngspice benches, one for each figure prefix of the limits |
 | dilvox/ | Python measurement code: the noise estimate and the NEF |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
