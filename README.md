@@ -27,42 +27,53 @@ which sets the high-pass corner.
 
 ## Results
 
-The figures below are schematic figures (no part of the circuit is drawn into the sign-off
-yet), all from CI's whole `signoff run signoff/dilvox.toml` on a clean clone of commit 92128ea
-on 2026-12-24. Every chopped run there resolved the clock edges (1 ns source edges) and was
-checked for a reset synchroniser that stayed released; a run that failed the check gives no
-figure ("void"). Each row is a row of the specification's limits, or of the project's own where
-it says so. Open rows are listed, with their reasons, in `signoff/pending`.
+The tt, ss_cold and ff_hot columns are from CI's whole `signoff run signoff/dilvox.toml` on a
+clean clone of commit 9667476 on 2026-12-24 (`bash .ci/run` with an empty HOME). Every bench
+there simulated the drawn core from its extracted layout (`make layout`, then Magic's
+extraction) with the other blocks as schematics, so signoff labels the rows "on the
+schematic". The schematic column is the same row with the whole circuit from its schematics,
+from the runs named under the table. Every chopped run resolved the clock edges and checked
+that the reset synchroniser stayed released. Each row is a row of the specification's limits,
+or of the project's own where it says so. Open items are in `signoff/pending`.
 
-| Figure | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| Gain at 40 Hz, chopped transient, signed (dB) | 39.0 to 40.5 | 39.64 | 39.51 | void | open at ff_hot |
-| Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.01 | 40.00 | 40.03 | met |
-| High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.537 | 0.365 | 0.727 | open at ff_hot |
-| Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 140 | 125 | 155 | met |
-| Midband gain, ECG, frozen (dB) | 39.7 to 40.3 | 40.00 | 40.00 | 40.00 | met |
-| High-pass corner, ECG, frozen (Hz) | 0.035 to 0.065 | 0.0538 | 0.0365 | 0.0726 | open at ff_hot |
-| Low-pass corner, ECG, frozen (Hz) | 150 to 300 | 209 | 187 | 233 | met |
-| Input-referred noise, EEG (uVrms) | 0.8 | 0.533 | no value | void | open |
-| Noise efficiency factor (stretch) | 8 | 6.03 | | | met |
-| Supply current, drivers included (uA) | 24 | 5.45 | | | met |
-| Input impedance (Mohm) | 3 | 4.19 | 3.56 | 4.84 | met |
-| Output movement across the Zin window (%, own row) | 2 | 8.1 | 0.05 | 5.2 | open |
-| Residual offset, mismatch samples at 0 and 70 C (uV) | 15 | | 2.3 to 766 at 0 C (9 of 10); 0.09 to 29.5 at 70 C (4 of 10) | | open |
-| Output held by the preset servo (uV, own row) | 15 | 1.9 | 3.7 | 2.0 | met |
-| Output CM error 3 ms after power-up (mV) | 50 | 0.87 | 8.0 | void | open at ff_hot |
-| Differential output 3 ms after power-up (mV) | 50 | 2e-6 | 3e-8 | void | open at ff_hot |
-| Phase margin, gain loop, both ranges and phases (deg) | 55 | 90.0 | 90.1 | 89.7 | met |
-| Phase margin, common-mode loops (deg) | 55 | 86.7 to 114.7 | 87.2 to 113.6 | 88.0 to 115.0 | met |
-| Phase margin, servo loop, both ranges (deg) | 55 | 89.8 | 89.9 | 89.6 | met |
+| Figure | Limit | tt | ss_cold | ff_hot | Schematic | State |
+|---|---|---|---|---|---|---|
+| Gain at 40 Hz, chopped transient, signed (dB) | 39.0 to 40.5 | 39.64 | 39.52 | 39.72 | 39.54 to 39.71 (b) | met |
+| Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.02 to 40.04 | 40.01 to 40.02 | 40.04 to 40.05 | 40.00 to 40.02 (a) | met |
+| High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.502 | 0.404 | 0.575 | 0.404 to 0.573 (a) | met |
+| Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 139 | 122 | 155 | 126 to 158 (a) | met |
+| Midband gain, ECG, frozen (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.02 to 40.03 | 40.00 (a) | met |
+| High-pass corner, ECG, frozen (Hz) | 0.035 to 0.065 | 0.0496 | 0.0394 | 0.0538 | 0.0394 to 0.0532 (a) | met |
+| Low-pass corner, ECG, frozen (Hz) | 150 to 300 | 208 | 183 | 233 | 189 to 237 (a) | met |
+| High-pass corner, EEG, ten mismatch samples at ff_hot (Hz, own row) | 0.35 to 0.65 | | | 0.486 to 0.639 | 0.494 to 0.625 (a) | met |
+| High-pass corner, ECG, ten mismatch samples at ff_hot (Hz, own row) | 0.035 to 0.065 | | | 0.0454 to 0.0596 | 0.0436 to 0.0570 (a) | met |
+| Input-referred noise, EEG (uVrms) | 0.8 | 0.533 | 0.520 | 0.572 | 0.504 to 0.568 (c) | met |
+| Noise efficiency factor (stretch) | 8 | 6.03 | | | 5.92 (c) | met |
+| Supply current, drivers included (uA) | 24 | 5.46 | | | not run | met |
+| Input impedance (Mohm) | 3 | 3.51 | 3.12 | 3.95 | 3.51 to 4.59 (b) | met |
+| Output movement across the Zin window (%, own row) | 2 | 0.013 | 0.010 | 0.020 | 0.0009 to 0.008 (b) | met |
+| Residual offset, ten mismatch samples at 0 and 70 C (uV) | 15 | | 0.77 to 10.4 at 0 C; 0.06 to 14.4 at 70 C | | 0.013 to 5.1 at 0 C; 0.067 to 3.4 at 70 C (b) | met |
+| Offset read by sample pairs, same samples (uV, own row) | 15 | | 0.82 to 10.4; 0.08 to 14.4 | | same to 0.01 uV (b) | met |
+| Ripple of the chopped offset, same samples (mV pp, own row) | 10 | | 0.46 to 3.3; 0.67 to 2.9 | | 0.69 to 4.6 (b) | met |
+| Servo step at release, same samples (uV, own row) | 15 | | 0.17 to 11.1; 0.22 to 10.1 | | 1.3 to 9.3 (b) | met |
+| Output held by the preset servo (uV, own row) | 15 | 2.86 | 0.15 | 2.07 | 1.34 to 2.70 (b) | met |
+| Output CM error 3 ms after power-up (mV) | 50 | 1.9 | 9.9 | 4.8 | 1.9 to 11.8 (b) | met |
+| Differential output 3 ms after power-up (mV) | 50 | 0.35 | 0.20 | 0.47 | below 1e-7 (b) | met |
+| OTA gates' common mode from vcmi, frozen / chopped (mV, own rows) | 50 | 0.001 / 2.9 | 0.001 / 1.9 | 0.0001 / 4.2 | 0.002 / 3.1 (b) | met |
+| Phase margin, gain loop, both ranges and phases (deg) | 55 | 90.0 | 90.2 | 89.8 | 89.8 to 90.2 (b) | met |
+| Phase margin, common-mode loops, the servo's own included (deg) | 55 | 68.1 | 70.2 | 65.8 | 65.6 to 70.0 (b) | met |
+| Phase margin, servo loop, both ranges (deg) | 55 | 89.0 | 88.6 | 85.9 | 85.8 to 89.0 (b) | met |
 
-Each figure of a range of runs is the worst of that corner's runs, or the span where it says
-"to". At ff_hot the reset synchroniser rose after release in the chopped, start-up and noise
-runs, and the benches' check voided them (doc/failures/clock_edges.rst). At ss_cold the frozen
-noise circuit does not amplify, because the OTA gates float 0.35 V from their reference. The
-offset samples that give no value stop on the xhigh_po model of the OTA's auxiliary
-degeneration or on a failed transient .op. The common-mode margins cover the first-stage and
-integrator loops; the servo's own two common-mode loops have no probe yet.
+Each figure is the worst of that corner's runs, or the span where it says "to". The model, the
+logic and its flow are not built yet, so their rows are open. Runs behind the schematic column,
+all with `--schematic` or before the core's layout key, on 2026-12-24: (a) `signoff sim
+signoff/dilvox.toml ac_eeg ac_ecg --samples 10` on the cells of commit c329434; (b) `signoff
+sim` of chopped, offset (`--samples 10`), zin, startup, supply, servo_hold and stability at
+the three corners on commit 73da1e9, whose servo mirror diodes were still multi-finger
+devices; (c) `signoff sim signoff/dilvox.toml noise` at the three corners with the noise
+bench of commit 8721e7b. On the extracted core the offset samples' worst figure rose from
+5.1 to 14.4 uV (sample 7 at 70 C, whose servo was still moving by 4.4 uV of input-referred
+distance in the window); the cause of that rise is not traced.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
