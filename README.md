@@ -68,7 +68,7 @@ Each figure is the worst of that corner's runs, or the span where it says "to". 
 logic and its flow are not built yet, so their rows are open. Runs behind the schematic column,
 all with `--schematic` or before the core's layout key, on 2026-12-24: (a) `signoff sim
 signoff/dilvox.toml ac_eeg ac_ecg --samples 10` on the cells of commit c329434; (b) `signoff
-sim` of chopped, offset (`--samples 10`), zin, startup, supply, servo_hold and stability at
+sim` of chopped, offset (`--samples 10`), zin, startup, servo_hold and stability at
 the three corners on commit 73da1e9, whose servo mirror diodes were still multi-finger
 devices; (c) `signoff sim signoff/dilvox.toml noise` at the three corners with the noise
 bench of commit 8721e7b. On the extracted core the offset samples' worst figure rose from
