@@ -21,10 +21,7 @@
 * kept too (ground_offset); it moves with the servo output by the amplifier's gain, which the
 * two coarse runs give.
 tran 0.5u 0.2m 0 2u
-if abs(v(outp)[0] + v(outn)[0] - v(vdd)[0]) > 0.02
-  echo Error: the chopped run did not start from its stored state
-  quit
-end
+.include stored_start.inc
 let last = length(time) - 1
 let cm_now = (v(xdut.vsp)[last] + v(xdut.vsn)[last]) / 2
 let ground_now = v(xdut.xservo.dump)[last]
@@ -47,10 +44,7 @@ tran 0.5u 4.05m 0 2u
 let check_from = 2 * 100u
 let check_to = 4.05m
 .include released_check.inc
-if abs(v(outp)[0] + v(outn)[0] - v(vdd)[0]) > 0.02
-  echo Error: the chopped run did not start from its stored state
-  quit
-end
+.include stored_start.inc
 let output = v(outp) - v(outn)
 meas tran first_mean avg output from = 2.05m to = 4.05m
 set first_value = $&first_mean
@@ -80,10 +74,7 @@ tran 0.5u 4.05m 0 2u
 let check_from = 2 * 100u
 let check_to = 4.05m
 .include released_check.inc
-if abs(v(outp)[0] + v(outn)[0] - v(vdd)[0]) > 0.02
-  echo Error: the chopped run did not start from its stored state
-  quit
-end
+.include stored_start.inc
 let output = v(outp) - v(outn)
 meas tran second_mean avg output from = 2.05m to = 4.05m
 let grounds = v(xdut.xservo.vgp) - v(xdut.xservo.vgn)
@@ -110,10 +101,7 @@ tran 0.5u 3.75m 0 2u
 let check_from = 2 * 100u
 let check_to = 3.75m
 .include released_check.inc
-if abs(v(outp)[0] + v(outn)[0] - v(vdd)[0]) > 0.02
-  echo Error: the chopped run did not start from its stored state
-  quit
-end
+.include stored_start.inc
 let output = v(outp) - v(outn)
 let servo = v(xdut.vsp) - v(xdut.vsn)
 meas tran third_mean avg output from = 0.5m to = 3.7m
@@ -136,10 +124,7 @@ tran 0.5u 3.75m 0 2u
 let check_from = 2 * 100u
 let check_to = 3.75m
 .include released_check.inc
-if abs(v(outp)[0] + v(outn)[0] - v(vdd)[0]) > 0.02
-  echo Error: the chopped run did not start from its stored state
-  quit
-end
+.include stored_start.inc
 let output = v(outp) - v(outn)
 let servo = v(xdut.vsp) - v(xdut.vsn)
 meas tran fourth_mean avg output from = 0.5m to = 3.7m

@@ -10,10 +10,7 @@ Vsig sigp cm dc 0
 * 20 cycles to settle, 50 measured
 tran 0.5u 7.05m 0 2u
 .include levels.inc
-if abs(v(outp)[0] + v(outn)[0] - v(vdd)[0]) > 0.02
-  echo Error: the chopped run did not start from its stored state
-  quit
-end
+.include stored_start.inc
 let check_from = 2 * 100u
 let check_to = 7.05m
 .include released_check.inc

@@ -66,6 +66,14 @@ Cw_sph1 sph1 vss 10f
 Cw_sph1b sph1b vss 10f
 Cw_sph2 sph2 vss 10f
 Cw_sph2b sph2b vss 10f
+
+* local loads of CHout and the second-stage CMFB, as in the top level
+Cw_chout_xp xp vss 3f
+Cw_chout_xn xn vss 3f
+Cw_chout_yp yp vss 3f
+Cw_chout_yn yn vss 3f
+Cw_cmfb2_ctrl cmc2 vss 20f
+Cw_cmfb2_ip ip_cmfb2 vss 10f
 .ends dilvox_probed
 
 Xdut vdd 0 inp inn outp outn clk rst range ibias dilvox_probed
