@@ -54,3 +54,10 @@ Fix
   ``signoff sim signoff/dilvox.toml offset --samples 10`` (ss_cold, 0 and 70 C, schematic,
   commit 73da1e9, 2026-12-24) gave 0.013 to 5.1 uV at 0 C and 0.067 to 3.4 uV at 70 C, with
   a ripple of 0.69 to 4.6 mV and a step at release of 1.3 to 9.3 uV.
+
+  With the core extracted, CI's run on commit 9667476 (2026-12-24) gave 0.77 to 10.4 uV at
+  0 C and 0.06 to 14.4 uV at 70 C, still within 15 uV. Two samples rose well above their
+  schematic figures: sample 5 at 0 C from 4.0 to 10.4 uV, with its servo settled (0.7 uV of
+  input-referred distance from its null), and sample 7 at 70 C from 1.9 to 14.4 uV, whose servo
+  was still 4.4 uV from its null in the window. Which part of the extracted core moves the
+  null was not traced.
