@@ -27,53 +27,51 @@ which sets the high-pass corner.
 
 ## Results
 
-The tt, ss_cold and ff_hot columns are from CI's whole `signoff run signoff/dilvox.toml` on a
-clean clone of commit 9667476 on 2026-12-24 (`bash .ci/run` with an empty HOME). Every bench
-there simulated the drawn core from its extracted layout (`make layout`, then Magic's
-extraction) with the other blocks as schematics, so signoff labels the rows "on the
-schematic". The schematic column is the same row with the whole circuit from its schematics,
-from the runs named under the table. Every chopped run resolved the clock edges and checked
-that the reset synchroniser stayed released. Each row is a row of the specification's limits,
-or of the project's own where it says so. Open items are in `signoff/pending`.
+<!-- results: written by doc/make_tables.py, do not edit -->
+Figures from `signoff run` of every configuration on a clean clone of commit 9667476, 2026-12-24 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Schematic | State |
-|---|---|---|---|---|---|---|
-| Gain at 40 Hz, chopped transient, signed (dB) | 39.0 to 40.5 | 39.64 | 39.52 | 39.72 | 39.54 to 39.71 (b) | met |
-| Midband gain, EEG, frozen (dB) | 39.7 to 40.3 | 40.02 to 40.04 | 40.01 to 40.02 | 40.04 to 40.05 | 40.00 to 40.02 (a) | met |
-| High-pass corner, EEG, frozen (Hz) | 0.35 to 0.65 | 0.502 | 0.404 | 0.575 | 0.404 to 0.573 (a) | met |
-| Low-pass corner, EEG, frozen (Hz) | 100 to 200 | 139 | 122 | 155 | 126 to 158 (a) | met |
-| Midband gain, ECG, frozen (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.02 to 40.03 | 40.00 (a) | met |
-| High-pass corner, ECG, frozen (Hz) | 0.035 to 0.065 | 0.0496 | 0.0394 | 0.0538 | 0.0394 to 0.0532 (a) | met |
-| Low-pass corner, ECG, frozen (Hz) | 150 to 300 | 208 | 183 | 233 | 189 to 237 (a) | met |
-| High-pass corner, EEG, ten mismatch samples at ff_hot (Hz, own row) | 0.35 to 0.65 | | | 0.486 to 0.639 | 0.494 to 0.625 (a) | met |
-| High-pass corner, ECG, ten mismatch samples at ff_hot (Hz, own row) | 0.035 to 0.065 | | | 0.0454 to 0.0596 | 0.0436 to 0.0570 (a) | met |
-| Input-referred noise, EEG (uVrms) | 0.8 | 0.533 | 0.520 | 0.572 | 0.504 to 0.568 (c) | met |
-| Noise efficiency factor (stretch) | 8 | 6.03 | | | 5.92 (c) | met |
-| Supply current, drivers included (uA) | 24 | 5.46 | | | not run | met |
-| Input impedance (Mohm) | 3 | 3.51 | 3.12 | 3.95 | 3.51 to 4.59 (b) | met |
-| Output movement across the Zin window (%, own row) | 2 | 0.013 | 0.010 | 0.020 | 0.0009 to 0.008 (b) | met |
-| Residual offset, ten mismatch samples at 0 and 70 C (uV) | 15 | | 0.77 to 10.4 at 0 C; 0.06 to 14.4 at 70 C | | 0.013 to 5.1 at 0 C; 0.067 to 3.4 at 70 C (b) | met |
-| Offset read by sample pairs, same samples (uV, own row) | 15 | | 0.82 to 10.4; 0.08 to 14.4 | | same to 0.01 uV (b) | met |
-| Ripple of the chopped offset, same samples (mV pp, own row) | 10 | | 0.46 to 3.3; 0.67 to 2.9 | | 0.69 to 4.6 (b) | met |
-| Servo step at release, same samples (uV, own row) | 15 | | 0.17 to 11.1; 0.22 to 10.1 | | 1.3 to 9.3 (b) | met |
-| Output held by the preset servo (uV, own row) | 15 | 2.86 | 0.15 | 2.07 | 1.34 to 2.70 (b) | met |
-| Output CM error 3 ms after power-up (mV) | 50 | 1.9 | 9.9 | 4.8 | 1.9 to 11.8 (b) | met |
-| Differential output 3 ms after power-up (mV) | 50 | 0.35 | 0.20 | 0.47 | below 1e-7 (b) | met |
-| OTA gates' common mode from vcmi, frozen / chopped (mV, own rows) | 50 | 0.001 / 2.9 | 0.001 / 1.9 | 0.0001 / 4.2 | 0.002 / 3.1 (b) | met |
-| Phase margin, gain loop, both ranges and phases (deg) | 55 | 90.0 | 90.2 | 89.8 | 89.8 to 90.2 (b) | met |
-| Phase margin, common-mode loops, the servo's own included (deg) | 55 | 68.1 | 70.2 | 65.8 | 65.6 to 70.0 (b) | met |
-| Phase margin, servo loop, both ranges (deg) | 55 | 89.0 | 88.6 | 85.9 | 85.8 to 89.0 (b) | met |
-
-Each figure is the worst of that corner's runs, or the span where it says "to". The model, the
-logic and its flow are not built yet, so their rows are open. Runs behind the schematic column,
-all with `--schematic` or before the core's layout key, on 2026-12-24: (a) `signoff sim
-signoff/dilvox.toml ac_eeg ac_ecg --samples 10` on the cells of commit c329434; (b) `signoff
-sim` of chopped, offset (`--samples 10`), zin, startup, servo_hold and stability at
-the three corners on commit 73da1e9, whose servo mirror diodes were still multi-finger
-devices; (c) `signoff sim signoff/dilvox.toml noise` at the three corners with the noise
-bench of commit 8721e7b. On the extracted core the offset samples' worst figure rose from
-5.1 to 14.4 uV (sample 7 at 70 C, whose servo was still moving by 4.4 uV of input-referred
-distance in the window); the cause of that rise is not traced.
+| Figure | Limit | tt | ss_cold | ff_hot | Mismatch samples | Source | State |
+|---|---|---|---|---|---|---|---|
+| input-referred noise, EEG range, 0.5 to 100 Hz, 10 kohm sources included (estimate from .noise) (uVrms) | at most 0.8 | 0.5325 to 0.5332 | 0.5193 to 0.5199 | 0.5715 to 0.5723 |  | extracted core | met |
+| noise efficiency factor, Itot with bias and clock drivers, B = 99.5 Hz | at most 8 | 6.024 to 6.031 |  |  |  | extracted core | met (stretch) |
+| midband gain at 10 Hz, EEG range (dB) | 39.7 to 40.3 | 40.02 to 40.04 | 40.01 to 40.02 | 40.04 to 40.05 |  | extracted core | met |
+| midband gain at 10 Hz, ECG range (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.02 to 40.03 |  | extracted core | met |
+| high-pass corner, EEG range (Hz) | 0.35 to 0.65 | 0.5024 | 0.4045 | 0.5754 |  | extracted core | met |
+| high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04958 | 0.03943 to 0.03944 | 0.0538 to 0.05382 |  | extracted core | met |
+| low-pass corner, EEG range (Hz) | 100 to 200 | 138.9 | 122 | 155.4 |  | extracted core | met |
+| low-pass corner, ECG range (Hz) | 150 to 300 | 207.7 | 182.5 | 233.3 to 233.4 |  | extracted core | met |
+| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.766 to 10.38; ss_cold temp=70 0.06276 to 14.42 | extracted core | met |
+| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.506 | 3.119 | 3.955 |  | extracted core | met |
+| supply current with bias and clock drivers, mean over whole chopper cycles (uA) | at most 24 | 5.461 |  |  |  | extracted core | met |
+| phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.2 | 89.76 to 89.87 |  | extracted core | met |
+| phase margin of every common-mode loop (deg) | at least 55 | 68.05 to 180 | 70.22 to 180 | 65.81 to 180 |  | extracted core | met |
+| phase margin of the DC servo loop, both ranges (deg) | at least 55 | 89.04 to 89.72 | 88.57 to 89.73 | 85.93 to 89.26 |  | extracted core | met |
+| output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.927 | 9.884 | 4.837 |  | extracted core | met |
+| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3512 | 0.1975 | 0.4692 |  | extracted core | met |
+| gain at 40 Hz over one period, chopped transistor transient (dB) | 39 to 40.5 | 39.64 |  |  |  | extracted core | met |
+| gain at 40 Hz over one period, chopped transistor transient, every corner (dB) | 39 to 40.5 | 39.64 | 39.52 | 39.72 |  | extracted core | met |
+| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 |  |  |  |  | model against extraction | not measured |
+| CMRR at 50 Hz on the model (dB) | at least 90 |  |  |  |  | model against extraction | not measured (stretch) |
+| self-checking bench failures around the model | at most 0 |  |  |  |  | RTL and gate level | not measured |
+| unknown outputs after reset | at most 0 |  |  |  |  | RTL and gate level | not measured |
+| routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  | routed netlist | not measured |
+| worst setup slack, slow and fast corners (ns) | at least 0 |  |  |  |  | routed netlist | not measured |
+| worst hold slack, slow and fast corners (ns) | at least 0 |  |  |  |  | routed netlist | not measured |
+| distance of the worst switch gate from its rail in the frozen EEG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
+| distance of the worst switch gate from its rail in the frozen ECG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
+| distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
+| distance of the worst switch gate from its rail in the frozen loop-gain runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
+| distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.0007649 | 0.0006451 to 0.0008014 | 0.0001498 |  | extracted core | met |
+| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.936 | 1.899 | 4.208 |  | extracted core | met |
+| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01336 | 0.00979 | 0.01993 |  | extracted core | met |
+| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 2.858 | 0.1475 | 2.074 |  | extracted core | met |
+| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.8198 to 10.45; ss_cold temp=70 0.08441 to 14.39 | extracted core | met |
+| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4567 to 3.267; ss_cold temp=70 0.6697 to 2.895 | extracted core | met |
+| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1709 to 11.15; ss_cold temp=70 0.2227 to 10.05 | extracted core | met |
+| EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4857 to 0.6394 | extracted core | met |
+| ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.04538 to 0.05959 | extracted core | met |
+| input-referred noise density of the extracted core at 10 kHz, choppers frozen, 10 kohm sources included (nV/rtHz) | at most 78 | 52.23 | 50.82 | 56.27 |  | extraction | met |
+<!-- end of results -->
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
