@@ -1,25 +1,37 @@
 # Dilvox: sign-off, benches and tests
 SIGNOFF_CONFIG := signoff/dilvox.toml
 CORNER ?= tt
-BENCHES := ac_eeg ac_ecg noise stability offset zin supply startup chopped servo_hold
+BENCHES := ac_eeg ac_ecg noise stability offset zin supply startup chopped servo_hold model logic flow
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup test signoff layout $(BENCHES) cases plots nodesets crossings
+.PHONY: help setup test signoff layout ctrl $(BENCHES) cases plots tables nodesets crossings
 
-all: signoff
+help:
+	@echo "make test              set-up where missing, then the tests of the project's own code"
+	@echo "make signoff           every sign-off configuration, whole (hours), then the open items"
+	@echo "make layout            the drawn core into build/layout"
+	@echo "make ctrl              dilvox_ctrl through the OpenROAD flow into build/logic, with its SPICE"
+	@echo "make BENCH CORNER=tt   one bench at one corner: $(BENCHES)"
+	@echo "make plots RUN=DIR     the datasheet's plots from a whole sign-off run in project tree DIR"
+	@echo "make tables RUN=DIR    the README's and the datasheet's tables from the same run"
+	@echo "make crossings         the short benches at the crossings of the ranges (doc/crossings.rst)"
+	@echo "make nodesets          benches/released.inc, after a change to the analog cells"
+	@echo "make cases             the test inputs of tests/cases"
 
 # Python and the system tools that the tests and the faults need
 setup:
 	command -v patch >/dev/null || (apt-get update -q && apt-get install -y -q patch)
+	command -v verilator >/dev/null || (apt-get update -q && apt-get install -y -q verilator)
+	command -v iverilog >/dev/null || (apt-get update -q && apt-get install -y -q iverilog)
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q --no-cache-dir pytest
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: setup layout
+signoff: setup layout ctrl
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	cat signoff/pending
 
@@ -29,17 +41,27 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dilvox_core_devices.tcl > devices.log
 	$(PYTHON_EXE) layout/dilvox_core.py build/layout/dilvox_core_devices.gds build/layout/dilvox_core.gds
 
+# the control logic: the stock flow builds it, its routed netlist becomes SPICE of kit cells,
+# and its starting states for the benches are read off that netlist
+ctrl:
+	$(PYTHON) -m dilvox.flow --out build/logic
+	$(PYTHON) -m dilvox.ctrl_state build/logic/dilvox_ctrl.sp --out build/logic
+
 # one bench at one corner while designing, on the extracted core: make noise CORNER=ss_cold
-$(BENCHES): layout
+$(BENCHES): layout ctrl
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
-# the datasheet's plots, written by ngspice runs at tt
+# the datasheet's plots and tables from a whole sign-off run, for example CI's clean clone
+RUN ?= .
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py $(RUN)
+
+tables:
+	$(PYTHON) doc/make_tables.py $(RUN)
 
 # the frozen benches' starting point, after any change to the cells
 nodesets:

@@ -20,5 +20,12 @@ foreach level 1 0
   let threshold = gain_db - 3
   meas ac hp_hz when gain = $&threshold rise = 1
   meas ac lp_hz when gain = $&threshold fall = last
+
+  * the response for the datasheet's plots
+  if $level = 1
+    wrdata response_ph1.txt gain
+  else
+    wrdata response_ph2.txt gain
+  end
 end
 .endc

@@ -101,10 +101,10 @@ foreach servo_state 0 1
     echo frozen phase with clk = $clock_level, range = $range_now and servo chopper state $servo_state
     .include gates.inc
 
-    * servo chopper: the divider's last stage as set, and its phases at the rails
-    let last_stage = v(xdut.xctrl.div5) gt v(vdd) / 2
+    * servo chopper: its phase as set by the divider, and its phases at the rails
+    let last_stage = v(xdut.sph1) gt v(vdd) / 2
     if abs(last_stage - $servo_state) > 0.5
-      echo Error: the divider's last stage is not in the state that the run sets
+      echo Error: the servo chopper is not in the phase that the run sets
       quit
     end
     foreach net sph1 sph1b sph2 sph2b
