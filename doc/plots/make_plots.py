@@ -1,88 +1,101 @@
-"""Writes the datasheet's plots in doc/plots: python3 doc/plots/make_plots.py
+"""The datasheet's response and noise plots, from a whole sign-off run: python3 doc/plots/make_plots.py ROOT
 
-Runs ngspice on the frozen EEG response bench at tt, in both frozen phases, and plots the
-differential gain. Needs matplotlib."""
+ROOT is the project tree in which `signoff run signoff/dilvox.toml` ran (CI's clean clone, for
+example). The EEG and ECG response benches write their frozen curves there (response_ph1.txt,
+clk high, and response_ph2.txt, clk low) and the noise bench its .noise data. Each plot names
+the run's commit. Needs matplotlib."""
 
-import os
-import re
+import math
 import subprocess
-import tempfile
+import sys
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+sys.path.insert(0, str(HERE.parent.parent))
+from dilvox import noise  # noqa: E402
 
-DECK = """* frozen EEG response at tt, for the datasheet
-.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-{cells}
-.temp 27
-.option gmin=1e-15
-.param vdd=1.8 ibias=250n range_level=0
-.include {benches}/dut.inc
-.include {benches}/frozen.inc
-Vsig sigp cm dc 0 ac 1
-.control
-set filetype=ascii
-foreach level 1 0
-  alterparam clock_high = $level
-  reset
-  op
-  op
-  if v(xdut.rsti) > 0.9
-    echo Error: the reset synchroniser is not in its released state
-    quit 1
-  end
-  ac dec 20 5m 10k
-  let gain_db = db(v(outp) - v(outn))
-  wrdata {folder}/gain_{{$level}}.txt gain_db
-end
-.endc
-.end
-"""
+CORNER = "tt"
 
 
-def response():
-    """Frequency and differential gain in dB of each frozen phase, clk high first."""
-    cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp")) if path.name not in ("dilvox.sp", "dilvox_core.sp", "modulator.sp"))
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "response.sp"
-        deck.write_text(DECK.format(pdk=PDK, cells=cells, benches=ROOT / "benches", folder=folder))
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-        if run.returncode or "Error" in run.stdout + run.stderr:
-            raise SystemExit(f"the response run failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        phases = []
-        for level in (1, 0):
-            data = np.loadtxt(Path(folder) / f"gain_{level}.txt")
-            phases.append((data[:, 0], data[:, 1]))
-    return phases
+def curve(path):
+    """Frequency and value columns of an ngspice wrdata file."""
+    frequency, value = [], []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if words:
+            frequency.append(float(words[0]))
+            value.append(float(words[1]))
+    if len(frequency) < 10:
+        raise SystemExit(f"{path} holds no response")
+    return frequency, value
 
 
-def main():
-    phases = response()
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for (frequency, gain), label in zip(phases, ("clk held high", "clk held low")):
-        axes.semilogx(frequency, gain, label=label)
-    peak = max(gain.max() for _, gain in phases)
-    axes.axhline(peak - 3, color="grey", linewidth=0.6, linestyle=":")
+def response(folder, title, output, commit):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for name, label in (("response_ph1.txt", "clk high"), ("response_ph2.txt", "clk low")):
+        frequency, gain = curve(folder / name)
+        axes.semilogx(frequency, gain, label=f"frozen, {label}")
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
-    axes.set_title("EEG range, choppers frozen, tt, schematic")
-    axes.set_ylim(peak - 30, peak + 5)
-    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_ylabel("Differential gain (dB)")
+    axes.set_ylim(0, 45)
+    axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower center")
+    axes.set_title(f"{title}, {CORNER}, extracted core (run on {commit})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(HERE / "response_eeg.png")
-    print(f"wrote {HERE / 'response_eeg.png'}")
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
+def density(folder, output, commit):
+    """Input-referred density of the frozen circuit, and the chopped estimate of the noise bench."""
+    vectors = noise.read_raw(folder / "noise_ph1.raw")
+    frequency = vectors["frequency"]
+    transfer = noise.gain(vectors)
+    unchopped = [0.0] * len(frequency)
+    window = None
+    for device, spectrum in noise.device_spectra(vectors).items():
+        referred = [value / magnitude for value, magnitude in zip(spectrum, transfer)]
+        inside = device[len("xdut") + 1:] if device.startswith("xdut.") else None
+        if device in ("rsp", "rsn") or inside is not None and inside.startswith(noise.CHOPPED):
+            power = noise.band_power(frequency, referred, noise.CHOPPER_HZ - noise.WINDOW_HZ,
+                                     noise.CHOPPER_HZ + noise.WINDOW_HZ) / (2 * noise.WINDOW_HZ)
+            window = (window or 0.0) + power
+        elif inside is not None:
+            unchopped = [total + value ** 2 for total, value in zip(unchopped, referred)]
+    if window is None:
+        raise SystemExit("the noise data has no chopped devices")
+    estimate = [math.sqrt(window + rest) * 1e9 for rest in unchopped]
+    frozen = [value * 1e9 for value in vectors["inoise_spectrum"]]
+    band = [index for index, f in enumerate(frequency) if 0.5 <= f <= 1e3]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.loglog([frequency[i] for i in band], [frozen[i] for i in band], label="choppers frozen (flicker unchopped)")
+    axes.loglog([frequency[i] for i in band], [estimate[i] for i in band], label="chopped estimate")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    axes.set_title(f"EEG range, {CORNER}, 10 kohm sources, extracted core (run on {commit})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit(__doc__)
+    root = Path(argv[1]).resolve()
+    commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    spec = root / "build" / "signoff" / "dilvox" / "spec"
+    response(spec / "ac_eeg" / CORNER, "EEG range", HERE / "response_eeg.png", commit)
+    response(spec / "ac_ecg" / CORNER, "ECG range", HERE / "response_ecg.png", commit)
+    density(spec / "noise" / CORNER, HERE / "noise_density.png", commit)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
