@@ -59,6 +59,7 @@ RUN ?= .
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
 	$(PYTHON) doc/plots/make_plots.py $(RUN)
+	$(PYTHON) doc/plots/model_plots.py $(RUN)/build/signoff/dilvox/spec/model/tt
 
 tables:
 	$(PYTHON) doc/make_tables.py $(RUN)

@@ -101,26 +101,34 @@ coarse cancellation path and the fast-settle mode that are later work.
 ## Getting started
 
 The project needs the sign-off command `signoff` on the PATH (the project's sign-off, which
-runs every bench at every corner and judges its figures), ngspice 45, Magic, Python 3, a Python
-with the KLayout module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) and the SKY130 PDK
-under `$PDK_ROOT`. `make layout` draws the core into build/layout, and every bench simulates
-it from its extracted layout. On a fresh machine two commands do everything, set-up included:
+runs every bench at every corner and judges its figures), ngspice 45, Magic, Yosys, OpenROAD
+with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), Verilator, Icarus
+Verilog, Python 3, a Python with the KLayout module (`$PYTHON_EXE`, /opt/eda/bin/python3 by
+default) and the SKY130 PDK under `$PDK_ROOT`. `make layout` draws the core into build/layout,
+and `make ctrl` builds the control logic through the flow into build/logic; every bench
+simulates both. On a fresh machine two commands do everything, set-up included:
 
-    make test       # installs pytest and patch where missing, runs the tests of the measurement code
-    make signoff    # runs signoff on every configuration in signoff/, then prints the open items
+    make test       # installs pytest, patch, Verilator and Icarus where missing, runs the project's tests
+    make signoff    # draws the core, builds the logic, runs signoff on every configuration, prints the open items
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failure is an open item of `signoff/pending`, which CI prints. While designing, one bench runs at
-one corner with `make BENCH CORNER=tt` (for example `make noise CORNER=ss_cold`).
+failure is an open item of `signoff/pending`, which CI prints. `make` alone lists the targets.
+While designing, one bench runs at one corner with `make BENCH CORNER=tt` (for example
+`make noise CORNER=ss_cold`). The results table above is written by `make tables RUN=DIR` from
+a whole sign-off run in the project tree DIR, and the datasheet's plots by `make plots RUN=DIR`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit for each block, the drawn core `dilvox_core` and the top level `dilvox` |
+| cells/ | one hand-written SPICE subcircuit for each analog block, the drawn core `dilvox_core` and the top level `dilvox` |
+| rtl/ | dilvox_ctrl in SystemVerilog |
+| flow/ | the stock OpenROAD flow's settings and constraints for dilvox_ctrl |
+| model/ | the real-number SystemVerilog model of the amplifier |
+| verif/ | the logic's self-checking testbench around the model, and its reset test |
 | layout/ | the drawn core: Magic's device cells and the klayout.db script that places and wires them |
 | benches/ | ngspice benches, one for each figure prefix of the limits |
-| dilvox/ | Python measurement code: the noise estimate and the NEF |
-| signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review, block notes and the notes on design failures |
+| dilvox/ | Python: the noise estimate and NEF, the model, logic and flow benches, the netlist writer and the logic's starting states |
+| signoff/ | the sign-off configurations, the locked limits copy and the open items |
+| tests/ | tests of the project's code, their cases and the planted faults |
+| doc/ | the datasheet, the design review, block notes, the notes on design failures, and the table and plot scripts |
