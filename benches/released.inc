@@ -1,6 +1,8 @@
 * Released operating point of the frozen benches, written by benches/make_nodesets.py; do not edit
 * Each value is picked by corner (from vdd), by range_level, by clock_high and by servo_phase,
 * the state of the servo chopper's divider (alterparam servo_phase = 1 selects the other).
+* The logic's inner nodes are in build/logic/ctrl_released.inc (make ctrl). They were taken out of
+* this file when the logic became synthesised; the other values are from the run before.
 .param servo_phase=0
 .nodeset v(inn)={vdd < 1.71 ? 0.81 : vdd > 1.89 ? 0.99 : 0.9}
 .nodeset v(inp)={vdd < 1.71 ? 0.81 : vdd > 1.89 ? 0.99 : 0.9}
@@ -79,187 +81,6 @@
 .nodeset v(xdut.xcmfb2.xrsp_1.mid_2)={vdd < 1.71 ? (range_level > vdd / 2 ? 0.279652 : 0.279653) : vdd > 1.89 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 0.528382 : 0.528381) : 0.528381) : 0.402032}
 .nodeset v(xdut.xcmfb2.xrsp_1.mid_3)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 0.26682 : 0.266819) : 0.26682) : vdd > 1.89 ? 0.514844 : (range_level > vdd / 2 ? (clock_high > 0.5 ? 0.389245 : 0.389246) : 0.389245)}
 .nodeset v(xdut.xcmfb2.xrsp_1.mid_4)={vdd < 1.71 ? (range_level > vdd / 2 ? 0.254161 : (clock_high > 0.5 ? 0.254161 : 0.254162)) : vdd > 1.89 ? 0.501465 : 0.376616}
-.nodeset v(xdut.xctrl.clkn)={vdd < 1.71 ? (clock_high > 0.5 ? 5.14003e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.3376e-08 : 1.98) : (clock_high > 0.5 ? 2.13767e-09 : 1.8)}
-.nodeset v(xdut.xctrl.clkp)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 5.14003e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.3376e-08) : (clock_high > 0.5 ? 1.8 : 2.13767e-09)}
-.nodeset v(xdut.xctrl.div1)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.div1n)={vdd < 1.71 ? 5.14003e-10 : vdd > 1.89 ? 3.3376e-08 : 2.13767e-09}
-.nodeset v(xdut.xctrl.div2)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 5.14003e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.3376e-08) : (clock_high > 0.5 ? 1.8 : 2.13767e-09)}
-.nodeset v(xdut.xctrl.div2n)={vdd < 1.71 ? (clock_high > 0.5 ? 5.14003e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.3376e-08 : 1.98) : (clock_high > 0.5 ? 2.13767e-09 : 1.8)}
-.nodeset v(xdut.xctrl.div3)={vdd < 1.71 ? (clock_high > 0.5 ? 5.14003e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.3376e-08 : 1.98) : (clock_high > 0.5 ? 2.13767e-09 : 1.8)}
-.nodeset v(xdut.xctrl.div3n)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 5.14003e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.3376e-08) : (clock_high > 0.5 ? 1.8 : 2.13767e-09)}
-.nodeset v(xdut.xctrl.div4)={vdd < 1.71 ? 5.14003e-10 : vdd > 1.89 ? 3.3376e-08 : 2.13767e-09}
-.nodeset v(xdut.xctrl.div4n)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.div5)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 5.14003e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.3376e-08) : (servo_phase > 0.5 ? 1.8 : 2.13767e-09)}
-.nodeset v(xdut.xctrl.div5n)={vdd < 1.71 ? (servo_phase > 0.5 ? 5.14003e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.3376e-08 : 1.98) : (servo_phase > 0.5 ? 2.13767e-09 : 1.8)}
-.nodeset v(xdut.xctrl.dly1_1)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.dly1_2)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.dly1_3)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.dly2_1)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.dly2_2)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.dly2_3)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.fb1)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.fb2)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.ph1_int)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 2.57001e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 4.03287e-09) : (clock_high > 0.5 ? 1.8 : 1.0678e-09)}
-.nodeset v(xdut.xctrl.ph1_n)={vdd < 1.71 ? (clock_high > 0.5 ? 5.14003e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.33761e-08 : 1.98) : (clock_high > 0.5 ? 2.13767e-09 : 1.8)}
-.nodeset v(xdut.xctrl.ph2_int)={vdd < 1.71 ? (clock_high > 0.5 ? 2.57001e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 4.03287e-09 : 1.98) : (clock_high > 0.5 ? 1.0678e-09 : 1.8)}
-.nodeset v(xdut.xctrl.ph2_n)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 5.14003e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.33761e-08) : (clock_high > 0.5 ? 1.8 : 2.13767e-09)}
-.nodeset v(xdut.xctrl.sdly1)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 5.37951e-08) : (servo_phase > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.sdly2)={vdd < 1.71 ? (servo_phase > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 5.37951e-08 : 1.98) : (servo_phase > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.set_n)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.sfb1)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 5.37951e-08) : (servo_phase > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.sfb2)={vdd < 1.71 ? (servo_phase > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 5.37951e-08 : 1.98) : (servo_phase > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.sph1_int)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 2.57001e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 4.03287e-09) : (servo_phase > 0.5 ? 1.8 : 1.0678e-09)}
-.nodeset v(xdut.xctrl.sph1_n)={vdd < 1.71 ? (servo_phase > 0.5 ? 5.14003e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.33761e-08 : 1.98) : (servo_phase > 0.5 ? 2.13767e-09 : 1.8)}
-.nodeset v(xdut.xctrl.sph2_int)={vdd < 1.71 ? (servo_phase > 0.5 ? 2.57001e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 4.03287e-09 : 1.98) : (servo_phase > 0.5 ? 1.06776e-09 : 1.8)}
-.nodeset v(xdut.xctrl.sph2_n)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 5.14003e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.33761e-08) : (servo_phase > 0.5 ? 1.8 : 2.13767e-09)}
-.nodeset v(xdut.xctrl.sync1)={vdd < 1.71 ? 5.14003e-10 : vdd > 1.89 ? 3.3376e-08 : 2.13767e-09}
-.nodeset v(xdut.xctrl.sync2)={vdd < 1.71 ? 5.14003e-10 : vdd > 1.89 ? 3.3376e-08 : 2.13767e-09}
-.nodeset v(xdut.xctrl.tie_hi)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.tie_lo)=0
-.nodeset v(xdut.xctrl.xdiv1.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.78752e-08) : (clock_high > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xdiv1.a_193_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.78752e-08 : 1.98) : (clock_high > 0.5 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv1.a_448_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv1.a_543_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 6.80195e-09) : (clock_high > 0.5 ? 1.62 : 6.80194e-09)) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.21667e-07) : (clock_high > 0.5 ? 1.8 : 1.63452e-08)}
-.nodeset v(xdut.xctrl.xdiv1.a_639_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 0.000396613 : 4.45607e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 0.147194 : 2.35783e-07) : (clock_high > 0.5 ? 0.0327932 : 1.15335e-08)}
-.nodeset v(xdut.xctrl.xdiv1.a_651_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 0.531546) : (clock_high > 0.5 ? 1.62 : 0.531554)) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 0.331303) : (clock_high > 0.5 ? 1.8 : 0.417692)}
-.nodeset v(xdut.xctrl.xdiv1.a_761_289#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.85318e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 9.49587e-08 : 1.98) : (clock_high > 0.5 ? 5.46279e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv1.a_805_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 9.34564e-17 : 2.22804e-09) : (clock_high > 0.5 ? 9.34564e-17 : 2.22803e-09)) : vdd > 1.89 ? (clock_high > 0.5 ? 1.03551e-09 : 1.17891e-07) : (range_level > vdd / 2 ? (clock_high > 0.5 ? 4.12941e-12 : 5.76674e-09) : (clock_high > 0.5 ? 4.12946e-12 : 5.76674e-09))}
-.nodeset v(xdut.xctrl.xdiv1.a_1108_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv1.a_1217_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.19061 : 0.000396613) : vdd > 1.89 ? (clock_high > 0.5 ? 1.76015 : 0.147194) : (clock_high > 0.5 ? 1.50793 : 0.0327931)}
-.nodeset v(xdut.xctrl.xdiv1.a_1270_413#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv1.a_1283_21#)={vdd < 1.71 ? 8.34406e-09 : vdd > 1.89 ? (clock_high > 0.5 ? 9.21441e-08 : 9.21438e-08) : 2.09043e-08}
-.nodeset v(xdut.xctrl.xdiv1.a_1462_47#)={vdd < 1.71 ? 4.17203e-09 : vdd > 1.89 ? (clock_high > 0.5 ? 4.60721e-08 : 4.60719e-08) : 1.04522e-08}
-.nodeset v(xdut.xctrl.xdiv1.a_1847_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv2.a_27_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv2.a_193_47#)={vdd < 1.71 ? 1.21002e-09 : vdd > 1.89 ? 3.78752e-08 : 3.34218e-09}
-.nodeset v(xdut.xctrl.xdiv2.a_448_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 4.24041e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.79865e-08) : (clock_high > 0.5 ? 1.8 : 1.05059e-08)}
-.nodeset v(xdut.xctrl.xdiv2.a_543_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.47275e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 4.88602e-08) : (clock_high > 0.5 ? 1.8 : 1.48887e-08)}
-.nodeset v(xdut.xctrl.xdiv2.a_639_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 0.000396613 : 4.53587e-20) : vdd > 1.89 ? (clock_high > 0.5 ? 0.147194 : 9.65146e-15) : (clock_high > 0.5 ? 0.0327932 : 7.57829e-18)}
-.nodeset v(xdut.xctrl.xdiv2.a_651_413#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 1.94224) : (clock_high > 0.5 ? 1.8 : 1.7972)}
-.nodeset v(xdut.xctrl.xdiv2.a_761_289#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.85318e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 9.49587e-08 : 1.98) : (clock_high > 0.5 ? 5.46279e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv2.a_805_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 9.34564e-17 : 2.26793e-20) : vdd > 1.89 ? (clock_high > 0.5 ? 1.03551e-09 : 4.82573e-15) : (range_level > vdd / 2 ? (clock_high > 0.5 ? 4.1294e-12 : 3.78915e-18) : (clock_high > 0.5 ? 4.12946e-12 : 3.78915e-18))}
-.nodeset v(xdut.xctrl.xdiv2.a_1108_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 4.49936e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 1.864e-07) : (clock_high > 0.5 ? 1.8 : 1.02778e-08)}
-.nodeset v(xdut.xctrl.xdiv2.a_1217_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.19061 : 2.19172e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.76015 : 1.07839e-07) : (clock_high > 0.5 ? 1.50793 : 5.60284e-09)}
-.nodeset v(xdut.xctrl.xdiv2.a_1270_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 0.521424) : (clock_high > 0.5 ? 1.62 : (servo_phase > 0.5 ? 0.521424 : 0.521435))) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 0.310885) : (clock_high > 0.5 ? 1.8 : 0.403755)}
-.nodeset v(xdut.xctrl.xdiv2.a_1283_21#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.34406e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 9.21441e-08 : 1.98) : (clock_high > 0.5 ? 2.09043e-08 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv2.a_1462_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.17203e-09 : 9.32693e-14) : vdd > 1.89 ? (clock_high > 0.5 ? 4.60721e-08 : 1.26901e-08) : (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.04522e-08 : 8.12405e-11) : (clock_high > 0.5 ? 1.04522e-08 : 8.12404e-11))}
-.nodeset v(xdut.xctrl.xdiv2.a_1847_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.78752e-08) : (clock_high > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xdiv3.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.78752e-08) : (clock_high > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xdiv3.a_193_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.78752e-08 : 1.98) : (clock_high > 0.5 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv3.a_448_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.24041e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.79865e-08 : 1.98) : (clock_high > 0.5 ? 1.05059e-08 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv3.a_543_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 6.47275e-09 : 6.80195e-09) : (clock_high > 0.5 ? 6.47275e-09 : 6.80194e-09)) : vdd > 1.89 ? (clock_high > 0.5 ? 4.88602e-08 : 3.21667e-07) : (clock_high > 0.5 ? 1.48887e-08 : 1.63452e-08)}
-.nodeset v(xdut.xctrl.xdiv3.a_639_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.53587e-20 : 4.45607e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 9.65146e-15 : 2.35783e-07) : (clock_high > 0.5 ? 7.57829e-18 : 1.15335e-08)}
-.nodeset v(xdut.xctrl.xdiv3.a_651_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 0.531545) : (clock_high > 0.5 ? 1.62 : 0.531554)) : vdd > 1.89 ? (clock_high > 0.5 ? 1.94224 : 0.331303) : (clock_high > 0.5 ? 1.7972 : 0.417692)}
-.nodeset v(xdut.xctrl.xdiv3.a_761_289#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv3.a_805_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 2.26793e-20 : 2.22804e-09) : (clock_high > 0.5 ? 2.26793e-20 : 2.22803e-09)) : vdd > 1.89 ? (clock_high > 0.5 ? 4.82573e-15 : 1.17891e-07) : (clock_high > 0.5 ? 3.78915e-18 : 5.76674e-09)}
-.nodeset v(xdut.xctrl.xdiv3.a_1108_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.49936e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 1.864e-07 : 1.98) : (clock_high > 0.5 ? 1.02778e-08 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv3.a_1217_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 2.19172e-09 : 0.000396613) : vdd > 1.89 ? (clock_high > 0.5 ? 1.07839e-07 : 0.147194) : (clock_high > 0.5 ? 5.60284e-09 : 0.0327932)}
-.nodeset v(xdut.xctrl.xdiv3.a_1270_413#)={vdd < 1.71 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.521424 : 0.521435) : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 0.310885 : 1.98) : (clock_high > 0.5 ? 0.403755 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv3.a_1283_21#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.34406e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 9.21438e-08) : (clock_high > 0.5 ? 1.8 : 2.09043e-08)}
-.nodeset v(xdut.xctrl.xdiv3.a_1462_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 9.32693e-14 : 4.17203e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.26901e-08 : 4.60719e-08) : (clock_high > 0.5 ? 8.12405e-11 : 1.04522e-08)}
-.nodeset v(xdut.xctrl.xdiv3.a_1847_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.78752e-08 : 1.98) : (clock_high > 0.5 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv4.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.78752e-08 : 1.98) : (clock_high > 0.5 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv4.a_193_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.78752e-08) : (clock_high > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xdiv4.a_448_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.17281e-09 : 4.24041e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.20061e-07 : 3.79865e-08) : (clock_high > 0.5 ? 1.05614e-08 : 1.05059e-08)}
-.nodeset v(xdut.xctrl.xdiv4.a_543_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.47275e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 4.88602e-08) : (clock_high > 0.5 ? 1.8 : 1.48887e-08)}
-.nodeset v(xdut.xctrl.xdiv4.a_639_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.19061 : 4.53587e-20) : vdd > 1.89 ? (clock_high > 0.5 ? 1.76015 : 9.65146e-15) : (clock_high > 0.5 ? 1.50793 : 7.57829e-18)}
-.nodeset v(xdut.xctrl.xdiv4.a_651_413#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 1.94224) : (clock_high > 0.5 ? 1.8 : 1.7972)}
-.nodeset v(xdut.xctrl.xdiv4.a_761_289#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.89321e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 4.21284e-08 : 1.98) : (clock_high > 0.5 ? 5.42806e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv4.a_805_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 5.77155e-14 : 2.26793e-20) : (clock_high > 0.5 ? 5.77156e-14 : 2.26793e-20)) : vdd > 1.89 ? (clock_high > 0.5 ? 1.05607e-08 : 4.82573e-15) : (clock_high > 0.5 ? 6.13236e-11 : 3.78915e-18)}
-.nodeset v(xdut.xctrl.xdiv4.a_1108_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.12555e-09 : 4.49936e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 5.19888e-08 : 1.864e-07) : (clock_high > 0.5 ? 9.81058e-09 : 1.02778e-08)}
-.nodeset v(xdut.xctrl.xdiv4.a_1217_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.44552e-20 : 2.19172e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 5.13151e-15 : 1.07839e-07) : (clock_high > 0.5 ? 2.49677e-18 : 5.60284e-09)}
-.nodeset v(xdut.xctrl.xdiv4.a_1270_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 0.521424) : (clock_high > 0.5 ? 1.62 : (servo_phase > 0.5 ? 0.521424 : 0.521435))) : vdd > 1.89 ? (clock_high > 0.5 ? 1.92592 : 0.310885) : (clock_high > 0.5 ? 1.79588 : 0.403755)}
-.nodeset v(xdut.xctrl.xdiv4.a_1283_21#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv4.a_1462_47#)={vdd < 1.71 ? 9.32693e-14 : vdd > 1.89 ? 1.26901e-08 : (range_level > vdd / 2 ? 8.12405e-11 : (clock_high > 0.5 ? 8.12405e-11 : 8.12404e-11))}
-.nodeset v(xdut.xctrl.xdiv4.a_1847_47#)={vdd < 1.71 ? 1.21002e-09 : vdd > 1.89 ? 3.78752e-08 : 3.34218e-09}
-.nodeset v(xdut.xctrl.xdiv5.a_27_47#)={vdd < 1.71 ? 1.21002e-09 : vdd > 1.89 ? 3.78752e-08 : 3.34218e-09}
-.nodeset v(xdut.xctrl.xdiv5.a_193_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xdiv5.a_448_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 4.17281e-09) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 1.20061e-07) : (servo_phase > 0.5 ? 1.8 : 1.05614e-08)}
-.nodeset v(xdut.xctrl.xdiv5.a_543_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 6.80195e-09 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.21667e-07 : 1.98) : (servo_phase > 0.5 ? 1.63452e-08 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv5.a_639_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 4.45607e-09 : 1.19061) : (servo_phase > 0.5 ? 4.45607e-09 : 1.19062)) : (servo_phase > 0.5 ? 4.45607e-09 : 1.19061)) : vdd > 1.89 ? (servo_phase > 0.5 ? 2.35782e-07 : 1.76015) : (servo_phase > 0.5 ? 1.15335e-08 : 1.50793)}
-.nodeset v(xdut.xctrl.xdiv5.a_651_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.531545 : 1.62) : (servo_phase > 0.5 ? 0.531546 : 1.62)) : (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.531546 : 1.62) : (servo_phase > 0.5 ? 0.531545 : 1.62))) : vdd > 1.89 ? (servo_phase > 0.5 ? 0.33131 : 1.98) : (servo_phase > 0.5 ? 0.417692 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv5.a_761_289#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 1.89321e-09) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 4.21284e-08) : (servo_phase > 0.5 ? 1.8 : 5.42806e-09)}
-.nodeset v(xdut.xctrl.xdiv5.a_805_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 5.77155e-14 : 5.77157e-14) : 5.77155e-14) : vdd > 1.89 ? 1.05607e-08 : 6.13236e-11}
-.nodeset v(xdut.xctrl.xdiv5.a_1108_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 4.12555e-09) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 5.19888e-08) : (servo_phase > 0.5 ? 1.8 : 9.81058e-09)}
-.nodeset v(xdut.xctrl.xdiv5.a_1217_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.000396576 : 1.44552e-20) : (servo_phase > 0.5 ? 0.000396613 : 1.44552e-20)) : (servo_phase > 0.5 ? 0.000396613 : 1.44552e-20)) : vdd > 1.89 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.147188 : 5.13151e-15) : (servo_phase > 0.5 ? 0.147188 : 5.18818e-15)) : (servo_phase > 0.5 ? 0.0327931 : 2.49677e-18)}
-.nodeset v(xdut.xctrl.xdiv5.a_1270_413#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 1.92592) : (servo_phase > 0.5 ? 1.8 : 1.79588)}
-.nodeset v(xdut.xctrl.xdiv5.a_1283_21#)={vdd < 1.71 ? (servo_phase > 0.5 ? 8.34406e-09 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 9.21438e-08 : 1.98) : (servo_phase > 0.5 ? 2.09043e-08 : 1.8)}
-.nodeset v(xdut.xctrl.xdiv5.a_1462_47#)={vdd < 1.71 ? 9.32693e-14 : vdd > 1.89 ? 1.26901e-08 : (range_level > vdd / 2 ? 8.12405e-11 : (clock_high > 0.5 ? 8.12405e-11 : 8.12404e-11))}
-.nodeset v(xdut.xctrl.xdiv5.a_1847_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.78752e-08) : (servo_phase > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xdly1_1.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_1.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly1_1.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_2.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_2.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly1_2.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_3.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_3.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly1_3.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_4.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 5.37951e-08 : 1.98) : (clock_high > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly1_4.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly1_4.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly2_1.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.xdly2_1.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly2_1.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly2_2.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.xdly2_2.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly2_2.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly2_3.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.xdly2_3.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly2_3.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xdly2_4.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 5.37951e-08) : (clock_high > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.xdly2_4.a_283_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.83705e-09 : 1.98) : (clock_high > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xdly2_4.a_390_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.83705e-09) : (clock_high > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xnor1.a_109_297#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.61999) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 1.87328) : (clock_high > 0.5 ? 1.8 : 1.79244)}
-.nodeset v(xdut.xctrl.xnor2.a_109_297#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.61999 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 1.87328 : 1.98) : (clock_high > 0.5 ? 1.79244 : 1.8)}
-.nodeset v(xdut.xctrl.xrng_drv.a_27_47#)={vdd < 1.71 ? (range_level > vdd / 2 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (range_level > vdd / 2 ? 3.78751e-08 : 1.98) : (range_level > vdd / 2 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xrsti_drv.a_27_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsdly1_1.a_27_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 5.37951e-08 : 1.98) : (servo_phase > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsdly1_1.a_283_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.83705e-09) : (servo_phase > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xsdly1_1.a_390_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.83705e-09 : 1.98) : (servo_phase > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsdly1_2.a_27_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 8.87596e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 5.37951e-08 : 1.98) : (servo_phase > 0.5 ? 3.502e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsdly1_2.a_283_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.83705e-09) : (servo_phase > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xsdly1_2.a_390_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.83705e-09 : 1.98) : (servo_phase > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsdly2_1.a_27_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 5.37951e-08) : (servo_phase > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.xsdly2_1.a_283_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.83705e-09 : 1.98) : (servo_phase > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsdly2_1.a_390_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.83705e-09) : (servo_phase > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xsdly2_2.a_27_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 8.87596e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 5.37951e-08) : (servo_phase > 0.5 ? 1.8 : 3.502e-09)}
-.nodeset v(xdut.xctrl.xsdly2_2.a_283_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 6.33965e-10 : 1.62) : vdd > 1.89 ? (servo_phase > 0.5 ? 3.83705e-09 : 1.98) : (servo_phase > 0.5 ? 1.63979e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsdly2_2.a_390_47#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 6.33965e-10) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 3.83705e-09) : (servo_phase > 0.5 ? 1.8 : 1.63979e-09)}
-.nodeset v(xdut.xctrl.xsnor1.a_109_297#)={vdd < 1.71 ? (servo_phase > 0.5 ? 1.62 : 1.61999) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.98 : 1.87328) : (servo_phase > 0.5 ? 1.8 : 1.79244)}
-.nodeset v(xdut.xctrl.xsnor2.a_109_297#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 1.61999 : 1.62) : (servo_phase > 0.5 ? 1.62009 : 1.62)) : (servo_phase > 0.5 ? 1.62009 : 1.62)) : vdd > 1.89 ? (servo_phase > 0.5 ? 1.87328 : 1.98) : (servo_phase > 0.5 ? 1.79424 : 1.8)}
-.nodeset v(xdut.xctrl.xsync1.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.78752e-08 : 1.98) : (clock_high > 0.5 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsync1.a_193_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.78752e-08) : (clock_high > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xsync1.a_381_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync1.a_476_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync1.a_562_413#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync1.a_586_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.19061 : 0.000396613) : vdd > 1.89 ? (clock_high > 0.5 ? 1.76015 : 0.147194) : (clock_high > 0.5 ? 1.50793 : 0.0327931)}
-.nodeset v(xdut.xctrl.xsync1.a_652_21#)={vdd < 1.71 ? 8.34406e-09 : vdd > 1.89 ? 9.21438e-08 : 2.09043e-08}
-.nodeset v(xdut.xctrl.xsync1.a_796_47#)={vdd < 1.71 ? 4.17203e-09 : vdd > 1.89 ? 4.60719e-08 : 1.04522e-08}
-.nodeset v(xdut.xctrl.xsync1.a_956_413#)={vdd < 1.71 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.521424 : 0.521435) : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 0.310885 : 1.92592) : (range_level > vdd / 2 ? (clock_high > 0.5 ? 0.403755 : 1.79588) : (clock_high > 0.5 ? 0.403755 : 1.79587))}
-.nodeset v(xdut.xctrl.xsync1.a_1032_413#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.55391e-09 : 1.28309e-08) : vdd > 1.89 ? (clock_high > 0.5 ? 9.47209e-08 : 1.42081e-07) : (clock_high > 0.5 ? 2.14374e-08 : 3.21561e-08)}
-.nodeset v(xdut.xctrl.xsync1.a_1056_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.27696e-09 : 3.03844e-21) : vdd > 1.89 ? (clock_high > 0.5 ? 4.73605e-08 : 3.04977e-15) : (clock_high > 0.5 ? 1.07187e-08 : 6.05493e-18)}
-.nodeset v(xdut.xctrl.xsync1.a_1140_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 0.521424) : (clock_high > 0.5 ? 1.62 : (servo_phase > 0.5 ? 0.521424 : 0.521435))) : vdd > 1.89 ? (clock_high > 0.5 ? 1.92592 : 0.310885) : (range_level > vdd / 2 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 1.79588 : 1.79605) : 0.403755) : (clock_high > 0.5 ? (servo_phase > 0.5 ? 1.79588 : 1.79604) : 0.403755))}
-.nodeset v(xdut.xctrl.xsync1.a_1182_261#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync1.a_1224_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.05125e-21 : 8.55391e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 4.06945e-15 : 9.47209e-08) : (clock_high > 0.5 ? 8.07324e-18 : 2.14374e-08)}
-.nodeset v(xdut.xctrl.xsync1.a_1296_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 2.02563e-21 : 4.27696e-09) : vdd > 1.89 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 2.03473e-15 : 4.73604e-08) : (clock_high > 0.5 ? 2.03473e-15 : 4.73605e-08)) : (clock_high > 0.5 ? 4.03662e-18 : 1.07187e-08)}
-.nodeset v(xdut.xctrl.xsync1.a_1602_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync2.a_27_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.21002e-09 : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 3.78752e-08 : 1.98) : (clock_high > 0.5 ? 3.34218e-09 : 1.8)}
-.nodeset v(xdut.xctrl.xsync2.a_193_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.62 : 1.21002e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 1.98 : 3.78752e-08) : (clock_high > 0.5 ? 1.8 : 3.34218e-09)}
-.nodeset v(xdut.xctrl.xsync2.a_381_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync2.a_476_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync2.a_562_413#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync2.a_586_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 1.19061 : 0.000396613) : vdd > 1.89 ? (clock_high > 0.5 ? 1.76015 : 0.147194) : (clock_high > 0.5 ? 1.50793 : 0.0327932)}
-.nodeset v(xdut.xctrl.xsync2.a_652_21#)={vdd < 1.71 ? 8.34406e-09 : vdd > 1.89 ? 9.21438e-08 : 2.09043e-08}
-.nodeset v(xdut.xctrl.xsync2.a_796_47#)={vdd < 1.71 ? 4.17203e-09 : vdd > 1.89 ? 4.60719e-08 : 1.04522e-08}
-.nodeset v(xdut.xctrl.xsync2.a_956_413#)={vdd < 1.71 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 0.521424 : 0.521435) : 1.62) : vdd > 1.89 ? (clock_high > 0.5 ? 0.310885 : 1.92592) : (range_level > vdd / 2 ? (clock_high > 0.5 ? 0.403755 : (servo_phase > 0.5 ? 1.79588 : 1.79616)) : (clock_high > 0.5 ? 0.403755 : (servo_phase > 0.5 ? 1.79587 : 1.79616)))}
-.nodeset v(xdut.xctrl.xsync2.a_1032_413#)={vdd < 1.71 ? (clock_high > 0.5 ? 8.55391e-09 : 1.28309e-08) : vdd > 1.89 ? (clock_high > 0.5 ? 9.47209e-08 : 1.42081e-07) : (clock_high > 0.5 ? 2.14374e-08 : 3.21561e-08)}
-.nodeset v(xdut.xctrl.xsync2.a_1056_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.27696e-09 : 3.03844e-21) : vdd > 1.89 ? (clock_high > 0.5 ? 4.73605e-08 : 3.10644e-15) : (clock_high > 0.5 ? 1.07187e-08 : 6.05492e-18)}
-.nodeset v(xdut.xctrl.xsync2.a_1140_413#)={vdd < 1.71 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 1.62 : 0.521424) : (clock_high > 0.5 ? 1.62 : (servo_phase > 0.5 ? 0.521424 : 0.521435))) : vdd > 1.89 ? (clock_high > 0.5 ? 1.92592 : 0.310885) : (range_level > vdd / 2 ? (clock_high > 0.5 ? (servo_phase > 0.5 ? 1.79588 : 1.79607) : 0.403755) : (clock_high > 0.5 ? (servo_phase > 0.5 ? 1.79587 : 1.79607) : 0.403755))}
-.nodeset v(xdut.xctrl.xsync2.a_1182_261#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
-.nodeset v(xdut.xctrl.xsync2.a_1224_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 4.05125e-21 : 8.55391e-09) : vdd > 1.89 ? (range_level > vdd / 2 ? (clock_high > 0.5 ? 4.12612e-15 : 9.47209e-08) : (clock_high > 0.5 ? 4.06945e-15 : 9.47209e-08)) : (clock_high > 0.5 ? 8.07324e-18 : 2.14374e-08)}
-.nodeset v(xdut.xctrl.xsync2.a_1296_47#)={vdd < 1.71 ? (clock_high > 0.5 ? 2.02563e-21 : 4.27696e-09) : vdd > 1.89 ? (clock_high > 0.5 ? 2.03473e-15 : 4.73604e-08) : (clock_high > 0.5 ? 4.03662e-18 : 1.07187e-08)}
-.nodeset v(xdut.xctrl.xsync2.a_1602_47#)={vdd < 1.71 ? 1.62 : vdd > 1.89 ? 1.98 : 1.8}
 .nodeset v(xdut.xint.csw_n)={vdd < 1.71 ? (range_level > vdd / 2 ? 0.908115 : 0.797841) : vdd > 1.89 ? (range_level > vdd / 2 ? 1.04426 : (clock_high > 0.5 ? 0.996079 : 0.996078)) : (range_level > vdd / 2 ? 0.97118 : (clock_high > 0.5 ? 0.898102 : 0.898103))}
 .nodeset v(xdut.xint.csw_p)={vdd < 1.71 ? (range_level > vdd / 2 ? 0.908115 : 0.797841) : vdd > 1.89 ? (range_level > vdd / 2 ? 1.04426 : (clock_high > 0.5 ? 0.996078 : 0.996079)) : (range_level > vdd / 2 ? 0.97118 : 0.898103)}
 .nodeset v(xdut.xint.mid_n)={vdd < 1.71 ? 0.908115 : vdd > 1.89 ? 1.04426 : 0.97118}
