@@ -7,3 +7,26 @@ if rsti_peak > check_supply / 2
   echo Error: the reset synchroniser left its released state during the run
   quit
 end
+
+* the servo chopper's divider must swap its phase every 16 clk periods through the same window;
+* a flop of the divider that toggles on the wrong clk edge (a step across an edge can settle
+* its latch either way) moves the swaps
+let servo_half_period = 16 * 100u
+let sph_swing = abs(deriv(v(xdut.sph1)))
+meas tran sph_travel integ sph_swing from = $&check_from to = $&check_to
+let swaps = floor(sph_travel / check_supply + 0.5)
+let swaps_least = floor((check_to - check_from) / servo_half_period)
+if swaps lt swaps_least or swaps gt swaps_least + 1
+  echo Error: the servo chopper swapped $&swaps times in a window that holds $&swaps_least or one more
+  quit
+end
+if swaps ge 2
+  let sph_half = check_supply / 2
+  meas tran first_swap when v(xdut.sph1) = $&sph_half cross = 1 from = $&check_from to = $&check_to
+  meas tran last_swap when v(xdut.sph1) = $&sph_half cross = last from = $&check_from to = $&check_to
+  let spacing_error = abs(last_swap - first_swap - (swaps - 1) * servo_half_period)
+  if spacing_error gt 25u
+    echo Error: the servo chopper's swaps are not 16 clk periods apart
+    quit
+  end
+end

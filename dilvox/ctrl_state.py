@@ -16,10 +16,13 @@ clock periods, read every node of it at chosen instants, and write:
 
 import argparse
 import re
+
+import numpy
 import subprocess
 import sys
 import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dilvox.kit import COMBINED, STANDARD_CELLS, corner_files
@@ -28,8 +31,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 100e-6
 EDGE = 1e-9
 STOP_PERIODS = 36
+# one ngspice run for each corner and range, side by side
+WORKERS = 6
 
-# clk is low for the first half of each period and rises at its middle. rst falls at 2.1
+# clk (benches/clock.inc) is low for the first half of each period and rises at its middle. rst falls at 2.1
 # periods, the synchroniser releases on the rising edges at 2.5 and 3.5 periods, and the
 # divider counts on each falling edge after that, so it is back at zero after the one at 35.
 RELEASE_AT = 2.1 * PERIOD
@@ -56,7 +61,8 @@ DECK = """* dilvox_ctrl alone through reset, {corner}
 .option gmin=1e-15 xmu=0.4
 .param vdd={vdd}
 Vdd vdd 0 {{vdd}}
-Vclk clk_src 0 pulse(0 {{vdd}} {half} {edge} {edge} {high} {period})
+.param period={period} clock_start={half}
+.include {benches}/clock.inc
 Xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 Vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 Vrange range 0 {range_level}
@@ -73,9 +79,10 @@ Csph1b sph1b 0 30f
 Csph2 sph2 0 30f
 Csph2b sph2b 0 30f
 .control
-set filetype=ascii
 save all
-tran 0.5u {stop} 0 2u
+* the states are read in the middle of clk half-periods, a multiple of 25 us
+tran 25u {stop} 0 2u
+linearize
 write states.raw {nodes}
 .endc
 .end
@@ -119,30 +126,34 @@ def cell_devices(cell):
 
 
 def read_raw(path):
-    """Time and node voltages of an ngspice ASCII raw file."""
-    header, _, body = path.read_text().partition("\nValues:\n")
+    """Node names and the rows of an ngspice binary raw file, mapped rather than read."""
+    with open(path, "rb") as handle:
+        data = handle.read(4 << 20)
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SystemExit(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace")
     names = re.findall(r"(?m)^\t\d+\t(\S+)\t", header)
-    words = body.split()
-    width = len(names) + 1
-    if not names or len(words) % width:
+    points = int(re.search(r"(?m)^No. Points:\s*(\d+)", header).group(1))
+    rows = numpy.memmap(path, dtype="<f8", mode="r", offset=marker + len(b"Binary:\n"),
+                        shape=(points, len(names)))
+    if not names or not numpy.all(numpy.diff(rows[:, 0]) >= 0):
         raise SystemExit(f"{path} can't be read")
-    rows = [words[start + 1:start + width] for start in range(0, len(words), width)]
-    return names, [[float(value) for value in row] for row in rows]
+    return names, rows
 
 
 def sample(names, rows, at):
     """Node voltages of the logic at the point nearest to a time, by node name."""
-    times = [row[0] for row in rows]
-    index = min(range(len(times)), key=lambda i: abs(times[i] - at))
-    if abs(times[index] - at) > PERIOD / 20:
+    index = int(numpy.argmin(numpy.abs(rows[:, 0] - at)))
+    if abs(rows[index, 0] - at) > PERIOD / 20:
         raise SystemExit(f"the run has no point near {at:.4g} s")
     found = {}
-    for name, value in zip(names[1:], rows[index][1:]):
+    for name, value in zip(names[1:], rows[index, 1:].tolist()):
         match = re.fullmatch(r"v\(xctrl\.(.*)\)", name.lower())
         if match and not re.match(r"(.*\.)?m\.", match.group(1)):
             found[match.group(1)] = value
     lower = [name.lower() for name in names]
-    found["_ports"] = {port: rows[index][lower.index(f"v({port})")] for port in ("rsti", "sph1", "ph1", "ph2")
+    found["_ports"] = {port: float(rows[index, lower.index(f"v({port})")]) for port in ("rsti", "sph1", "ph1", "ph2")
                        if f"v({port})" in lower}
     return found
 
@@ -153,7 +164,7 @@ def run_corner(corner, range_level, folder):
     vdd = corner["vdd"]
     deck = DECK.format(corner=corner["name"], header=corner_files(corner), standard_cells=STANDARD_CELLS,
                        netlist=ARGS.netlist.resolve(), temp=corner["temp"], vdd=vdd, half=PERIOD / 2,
-                       edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD, release=RELEASE_AT,
+                       benches=ROOT / "benches", period=PERIOD, release=RELEASE_AT,
                        release_end=RELEASE_AT + EDGE, range_level=range_level * vdd,
                        stop=STOP_PERIODS * PERIOD, nodes="all")
     (folder / "run.sp").write_text(deck)
@@ -209,26 +220,26 @@ def main():
         raise SystemExit(f"the locked limits name the corners {sorted(corners)}, and the states pick tt, ss_cold and ff_hot")
     instances = subckt_nodes(ARGS.netlist)
     released, start = {}, {}
-    with tempfile.TemporaryDirectory(dir=ARGS.out) as scratch:
-        for name, corner in corners.items():
-            vdd = corner["vdd"]
-            for range_level in (0, 1):
-                names, rows = run_corner(corner, range_level, Path(scratch) / f"{name}_{range_level}")
-                for clock, phase in ((0, 0), (1, 0), (0, 1), (1, 1)):
-                    state = frozen_state(names, rows, vdd, clock, phase)
-                    check(state, vdd, 0, phase, clock, f"{name}, range {range_level}, clk {clock}, servo phase {phase}")
-                    for node, value in state.items():
-                        if node != "_ports":
-                            released.setdefault(node, {})[(name, clock, phase, range_level)] = value
-                if range_level == 0:
-                    held = sample(names, rows, HELD)
-                    check(held, vdd, 1, 0, 0, f"{name}, held in reset")
-                    free = sample(names, rows, RELEASED_AT_ZERO)
-                    check(free, vdd, 0, 0, 0, f"{name}, released with the divider at zero")
-                    for node in held:
-                        if node != "_ports":
-                            start.setdefault(node, {})[(name, 1)] = held[node]
-                            start.setdefault(node, {})[(name, 0)] = free[node]
+    cases = [(name, range_level) for name in corners for range_level in (0, 1)]
+    with tempfile.TemporaryDirectory(dir=ARGS.out) as scratch, ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = pool.map(lambda case: run_corner(corners[case[0]], case[1], Path(scratch) / f"{case[0]}_{case[1]}"), cases)
+        for (name, range_level), (names, rows) in zip(cases, runs):
+            vdd = corners[name]["vdd"]
+            for clock, phase in ((0, 0), (1, 0), (0, 1), (1, 1)):
+                state = frozen_state(names, rows, vdd, clock, phase)
+                check(state, vdd, 0, phase, clock, f"{name}, range {range_level}, clk {clock}, servo phase {phase}")
+                for node, value in state.items():
+                    if node != "_ports":
+                        released.setdefault(node, {})[(name, clock, phase, range_level)] = value
+            if range_level == 0:
+                held = sample(names, rows, HELD)
+                check(held, vdd, 1, 0, 0, f"{name}, held in reset")
+                free = sample(names, rows, RELEASED_AT_ZERO)
+                check(free, vdd, 0, 0, 0, f"{name}, released with the divider at zero")
+                for node in held:
+                    if node != "_ports":
+                        start.setdefault(node, {})[(name, 1)] = held[node]
+                        start.setdefault(node, {})[(name, 0)] = free[node]
 
     keys_released = [SUPPLY_KEY, ("clock_high", [(1, "clock_high > 0.5"), (0, "")]),
                      ("servo_phase", [(1, "servo_phase > 0.5"), (0, "")]),

@@ -1,0 +1,27 @@
+Servo divider that miscounted in ngspice
+========================================
+
+Once the benches simulated dilvox_ctrl as the flow builds it, the servo chopper's divide-by-32
+is a synchronous 5-bit counter of falling-edge flops (sky130_fd_sc_hd__dfrtn_1) behind the flow's
+clock tree (two levels of clkbuf_8). The logic alone, run at tt through a reset and 36 clock
+periods with the bench's 1 ns pulse clock, a 2 us maximum step and ``xmu=0.4``, counted
+0, 1, 4, 6, 8, 9, 12 instead of 0, 1, 2, 3, 4, 5, 6: some of its flops also toggled on the
+rising edge, and the servo chopper swapped after 8 to 12 clock periods instead of 16. The same
+happened with a 0.1 us maximum step and, less often, with ngspice's default ``xmu``. The
+solver crossed the buffered clock's edge (about 50 ps at the flops) in steps of about 0.2 ns,
+and on that rising edge a master-latch node of the flop swung to -0.48 V, after which Newton
+settled the latch either way. The flow's own deck check (one run of each netlist) saw the
+hand-written ripple divider miscount once too, and the earlier benches never checked the count.
+
+Fix: the bench clock (``benches/clock.inc``) keeps its 1 ns edges but carries a PWL corner
+every 50 ps through the first 4 ns of each edge, repeated every period, so the solver takes a
+point every 50 ps while the logic switches. The logic alone then counted 0 to 31 and back to 0
+exactly, with ``xmu=0.4`` and without it, at 1.65 times the run time of the pulse clock on that
+small circuit (ngspice, tt, 3.6 ms). gear and ``trtol=1`` also counted right in that run, but
+like gear against the synchroniser's flips before (clock_edges.rst), a right count there
+proves little, so the bench clock is the fix.
+
+Every transient bench now checks the count as well as the synchroniser
+(``benches/released_check.inc``): the servo phase must swap as often as the window allows, and
+its first and last swaps must lie a whole number of 16-period intervals apart, within 25 us.
+A run that fails it is void and stops.
