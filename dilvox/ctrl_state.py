@@ -8,8 +8,9 @@ clock periods, read every node of it at chosen instants, and write:
 
 - ctrl_released.inc: .nodeset of every node inside the logic for the frozen benches, picked
   by supply, clock_high, servo_phase and range_level, as benches/released.inc picks the rest;
-- ctrl_start.inc: .ic of every node inside the logic for the stored start of the chopped
-  benches (clk low, divider at zero), picked by supply and held (1: synchroniser set);
+- ctrl_start.inc: .ic of the flops' nodes (inner nodes and outputs) for the stored start of
+  the chopped benches (clk low, divider at zero), picked by supply and held (1: synchroniser
+  set); an .ic on every node of the logic left the .op singular;
 - ctrl_noise.inc: altermod lines that give every flop's latch pass devices tnoimod=0, for
   the .noise bench (doc/failures/noise_op_floating_latch.rst).
 """
@@ -103,16 +104,32 @@ def subckt_nodes(netlist):
     ports = body.group(1).split()
     if tuple(ports) != PORTS:
         raise SystemExit(f"{netlist}: dilvox_ctrl's ports are {ports}, and the benches expect {list(PORTS)}")
-    instances = {}
+    instances, connections = {}, {}
     for line in body.group(2).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0][0] in "xX":
             instances[words[0].lower()] = words[-1]
+            connections[words[0].lower()] = [word.lower() for word in words[1:-1]]
         elif words[0][0] not in "cC":
             raise SystemExit(f"{netlist}: unexpected line in dilvox_ctrl: {line}")
-    return instances
+    return instances, connections
+
+
+def stored_nodes(instances, connections):
+    """The nodes that hold the logic's state: each flop's inner nodes and its outputs."""
+    text = STANDARD_CELLS.read_text()
+    prefixes, nets = [], set()
+    for instance, cell in instances.items():
+        if "__df" not in cell:
+            continue
+        pins = re.search(rf"(?m)^\.subckt {re.escape(cell)} (.*)$", text).group(1).split()
+        prefixes.append(instance + ".")
+        nets |= {net for pin, net in zip(pins, connections[instance]) if pin in ("Q", "Q_N")}
+    if not prefixes:
+        raise SystemExit("the logic holds no flop")
+    return lambda node: node in nets or node.startswith(tuple(prefixes))
 
 
 def cell_devices(cell):
@@ -218,7 +235,8 @@ def main():
     corners = sign_off_corners()
     if set(corners) != {"tt", "ss_cold", "ff_hot"}:
         raise SystemExit(f"the locked limits name the corners {sorted(corners)}, and the states pick tt, ss_cold and ff_hot")
-    instances = subckt_nodes(ARGS.netlist)
+    instances, connections = subckt_nodes(ARGS.netlist)
+    stored = stored_nodes(instances, connections)
     released, start = {}, {}
     cases = [(name, range_level) for name in corners for range_level in (0, 1)]
     with tempfile.TemporaryDirectory(dir=ARGS.out) as scratch, ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -237,7 +255,7 @@ def main():
                 free = sample(names, rows, RELEASED_AT_ZERO)
                 check(free, vdd, 0, 0, 0, f"{name}, released with the divider at zero")
                 for node in held:
-                    if node != "_ports":
+                    if node != "_ports" and stored(node):
                         start.setdefault(node, {})[(name, 1)] = held[node]
                         start.setdefault(node, {})[(name, 0)] = free[node]
 
@@ -252,7 +270,7 @@ def main():
         lines.append(f".nodeset v(xdut.xctrl.{node})={{{expression(released[node], keys_released)}}}\n")
     (ARGS.out / "ctrl_released.inc").write_text("".join(lines))
 
-    lines = [generated, "* the logic's nodes at the stored start: clk low, divider at zero\n"]
+    lines = [generated, "* the flops' nodes at the stored start: clk low, divider at zero\n"]
     for node in sorted(start):
         lines.append(f".ic v(xdut.xctrl.{node})={{{expression(start[node], keys_start)}}}\n")
     (ARGS.out / "ctrl_start.inc").write_text("".join(lines))

@@ -5,10 +5,78 @@ Dilvox is one channel of a chopper-stabilised, capacitively coupled biopotential
 SKY130 at 1.62 to 1.98 V and 0 to 70 C. Its gain is Cin/Cfb = 100 (40 dB), set by 100 unit MIM
 capacitors against one. The EEG range (range = 0) passes 0.5 to 100 Hz and the ECG range
 (range = 1) 0.05 to 150 Hz. The core (modulator, capacitor array, OTA and first-stage CMFB)
-is drawn, and every sign-off bench simulates it from its extracted layout; the other blocks
-are schematics. Each figure below names its run and says whether it came from the extracted
-core or the schematic. No model exists yet. The README's results table has the figures of
-the whole sign-off.
+is drawn, and every sign-off bench simulates it from its extracted layout, with the other
+analog blocks as schematics and the control logic as the routed netlist of its flow. Each
+figure says where it comes from: the extracted core (with the other blocks as schematics),
+the extracted core alone, the model, or the logic and its flow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - analog in
+     - electrode inputs, capacitively coupled; the benches drive each through 10 kohm, with
+       the common mode at vdd/2
+   * - outp, outn
+     - analog out
+     - differential output, common mode at vdd/2, for 2 pF of converter sampling capacitance
+       on each side
+   * - clk
+     - digital in
+     - 10 kHz chopper clock, 50 % duty, driven by a kit buffer (the benches use
+       sky130_fd_sc_hd__clkbuf_2)
+   * - rst
+     - digital in
+     - reset, active high; the amplifier leaves reset on the second rising clk edge after rst
+       falls
+   * - range
+     - digital in
+     - 0 selects EEG, 1 selects ECG; static
+   * - ibias
+     - analog in
+     - 250 nA sunk by the IP from a source tied to vdd
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Corners run in sign-off
+   * - Supply
+     - 1.62 to 1.98 V
+     - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot)
+   * - Temperature
+     - 0 to 70 C
+     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset row adds 70 C at ss
+   * - Process and passives
+     - SKY130 corners
+     - tt; ss with high resistors and capacitors; ff with low ones
+   * - Mismatch
+     - ten fixed-seed samples
+     - offset and its own rows at ss, 1.62 V, 0 and 70 C; high-pass corners at ff_hot
+   * - Electrode offset
+     - up to 3 mV DC
+     - servo_hold at every corner (see below)
+
+The crossings of these ranges (slow transistors against low passives, fast ones at 1.62 V and
+70 C) were run once outside CI with the short benches (doc/crossings.rst).
+
+Figures
+-------
+
+.. include:: figures.rst
 
 Operation
 ---------
@@ -68,11 +136,29 @@ Blocks
    * - bias
      - 250 nA reference, 100 nA per block, vdd/2 and input common-mode references
    * - dilvox_ctrl
-     - non-overlapping phases, two-flop reset synchroniser, range buffers, the servo
-       chopper's divide-by-32 (kit cells)
+     - non-overlapping phases with kit delay cells, two-flop reset synchroniser, range
+       buffers, the servo chopper's divide-by-32; SystemVerilog built by the stock OpenROAD
+       flow, and simulated in every bench as its routed netlist (doc/logic.rst, doc/flow.rst)
 
 The whole amplifier draws 5.46 uA at tt, bias and clock driver included (from CI's
 ``signoff run signoff/dilvox.toml`` on commit 9667476 on 2026-12-24, extracted core).
+
+Model
+-----
+
+The behavioural model (doc/model.rst) is real-number SystemVerilog run in Verilator. Its
+parameters come from transistor runs at the same corner, made by the model bench itself, and
+its 40 Hz gain is held within 0.2 dB of a chopped transistor run over one 40 Hz period (the
+model_gain row). It carries what the transistor benches are too slow for.
+
+.. figure:: plots/model_spectrum.png
+
+   Output spectrum of a ten-second model run at tt with 50 Hz common-mode interference
+   (``doc/plots/model_plots.py`` from the model bench's data).
+
+.. figure:: plots/model_step_ecg.png
+
+   Recovery from an input step in the ECG range at tt, on the model.
 
 Layout
 ------
@@ -90,11 +176,13 @@ Frequency response
 
 .. figure:: plots/response_eeg.png
 
-   Differential gain in the EEG range with the choppers frozen in each phase, schematic at tt,
-   written by ``doc/plots/make_plots.py`` (``make plots``) from a run before the output's
-   polarity was corrected, so it shows the magnitude only. The two phases lie on top of each
-   other. The ECG range and the other corners are not plotted yet; their figures are in the
-   README's results table.
+   Differential gain in the EEG range with the choppers frozen in each phase, extracted core at
+   tt, drawn by ``doc/plots/make_plots.py`` (``make plots RUN=DIR``) from the curves that the
+   response bench wrote in the sign-off run named on the plot.
+
+.. figure:: plots/response_ecg.png
+
+   The same in the ECG range.
 
 Noise
 -----
@@ -117,6 +205,14 @@ integrator, the second cmfb, the servo and the rest of the bias, integrated at b
 figures are from the extracted core in CI's ``signoff run signoff/dilvox.toml`` on commit
 9667476 on 2026-12-24. The limit is 0.8 uVrms at every corner.
 
+.. figure:: plots/noise_density.png
+
+   Input-referred noise density in the EEG range at tt with the 10 kohm sources, from the same
+   run's noise bench. The upper curve is the frozen circuit, whose OTA flicker noise is not
+   chopped. The lower one is the chopped estimate that the noise row integrates: the chopped
+   devices at their density around 10 kHz, the others at baseband. ngspice has no periodic
+   noise analysis, so both are estimates from .noise.
+
 Electrode offset
 ----------------
 
@@ -138,3 +234,21 @@ The triangle left by the chopped offset is symmetric about its mean over each ha
 such a pair reads the mean output. A single sample per period would read part of the triangle
 as offset, or alias it into the band, and a sample within 2 us of an edge reads part of the
 edge step, which is proportional to the signal and so shows as a gain error.
+
+What is not verified
+--------------------
+
+- Noise in the chopped circuit is an estimate from frozen .noise runs, since ngspice has no
+  periodic noise analysis and its devices are silent in transient.
+- The model's common-mode conversion comes from the transistor run described in doc/model.rst,
+  which leaves out what that page lists; its CMRR row is a stretch row and gates nothing.
+- Only the core is drawn. The servo, integrator, second CMFB, bias and the wiring between
+  blocks are schematics with estimated wire loads; dilvox_ctrl is a routed block of its own,
+  not yet placed beside the core.
+- Electrode offsets above 3 mV, the fast-settle mode and a ripple-reduction loop are open
+  items (signoff/pending).
+- The frozen benches give no value at the crossing of fast transistors with 1.62 V and 70 C
+  (doc/crossings.rst).
+- Figures in the prose of this page that name a run before the control logic was synthesised
+  come from the hand-written logic netlist; the tables above are from the run they name.
+
