@@ -1,5 +1,5 @@
 * Chopper clock at the bench: 10 kHz, 1 ns edges into the kit buffer of dut.inc
-* The edges carry a PWL corner every 50 ps through their first 4 ns, so the solver steps
+* The edges carry a PWL corner every 100 ps through their first 3 ns, so the solver steps
 * through every gate of the logic that switches on them. With a plain 1 ns pulse it crossed
 * the clock tree's edge in 0.2 ns steps, and the divider's flops (falling-edge toggles) could
 * settle their latches either way on the rising edge; the servo chopper then swapped after 8 to
@@ -7,45 +7,20 @@
 * pulse, repeated every period from clock_start.
 .param edge=1n
 Vclk clk_src 0 pwl(
-+ 0 0 {clock_start} 0 {clock_start + 0.05n} {0.05 * vdd} {clock_start + 0.10n} {0.10 * vdd}
-+ {clock_start + 0.15n} {0.15 * vdd} {clock_start + 0.20n} {0.20 * vdd} {clock_start + 0.25n} {0.25 * vdd} {clock_start + 0.30n} {0.30 * vdd}
-+ {clock_start + 0.35n} {0.35 * vdd} {clock_start + 0.40n} {0.40 * vdd} {clock_start + 0.45n} {0.45 * vdd} {clock_start + 0.50n} {0.50 * vdd}
-+ {clock_start + 0.55n} {0.55 * vdd} {clock_start + 0.60n} {0.60 * vdd} {clock_start + 0.65n} {0.65 * vdd} {clock_start + 0.70n} {0.70 * vdd}
-+ {clock_start + 0.75n} {0.75 * vdd} {clock_start + 0.80n} {0.80 * vdd} {clock_start + 0.85n} {0.85 * vdd} {clock_start + 0.90n} {0.90 * vdd}
-+ {clock_start + 0.95n} {0.95 * vdd} {clock_start + 1.00n} {vdd} {clock_start + 1.05n} {vdd} {clock_start + 1.10n} {vdd}
-+ {clock_start + 1.15n} {vdd} {clock_start + 1.20n} {vdd} {clock_start + 1.25n} {vdd} {clock_start + 1.30n} {vdd}
-+ {clock_start + 1.35n} {vdd} {clock_start + 1.40n} {vdd} {clock_start + 1.45n} {vdd} {clock_start + 1.50n} {vdd}
-+ {clock_start + 1.55n} {vdd} {clock_start + 1.60n} {vdd} {clock_start + 1.65n} {vdd} {clock_start + 1.70n} {vdd}
-+ {clock_start + 1.75n} {vdd} {clock_start + 1.80n} {vdd} {clock_start + 1.85n} {vdd} {clock_start + 1.90n} {vdd}
-+ {clock_start + 1.95n} {vdd} {clock_start + 2.00n} {vdd} {clock_start + 2.05n} {vdd} {clock_start + 2.10n} {vdd}
-+ {clock_start + 2.15n} {vdd} {clock_start + 2.20n} {vdd} {clock_start + 2.25n} {vdd} {clock_start + 2.30n} {vdd}
-+ {clock_start + 2.35n} {vdd} {clock_start + 2.40n} {vdd} {clock_start + 2.45n} {vdd} {clock_start + 2.50n} {vdd}
-+ {clock_start + 2.55n} {vdd} {clock_start + 2.60n} {vdd} {clock_start + 2.65n} {vdd} {clock_start + 2.70n} {vdd}
-+ {clock_start + 2.75n} {vdd} {clock_start + 2.80n} {vdd} {clock_start + 2.85n} {vdd} {clock_start + 2.90n} {vdd}
-+ {clock_start + 2.95n} {vdd} {clock_start + 3.00n} {vdd} {clock_start + 3.05n} {vdd} {clock_start + 3.10n} {vdd}
-+ {clock_start + 3.15n} {vdd} {clock_start + 3.20n} {vdd} {clock_start + 3.25n} {vdd} {clock_start + 3.30n} {vdd}
-+ {clock_start + 3.35n} {vdd} {clock_start + 3.40n} {vdd} {clock_start + 3.45n} {vdd} {clock_start + 3.50n} {vdd}
-+ {clock_start + 3.55n} {vdd} {clock_start + 3.60n} {vdd} {clock_start + 3.65n} {vdd} {clock_start + 3.70n} {vdd}
-+ {clock_start + 3.75n} {vdd} {clock_start + 3.80n} {vdd} {clock_start + 3.85n} {vdd} {clock_start + 3.90n} {vdd}
-+ {clock_start + 3.95n} {vdd} {clock_start + 4.00n} {vdd} {clock_start + period / 2} {vdd} {clock_start + period / 2 + 0.05n} {0.95 * vdd}
-+ {clock_start + period / 2 + 0.10n} {0.90 * vdd} {clock_start + period / 2 + 0.15n} {0.85 * vdd} {clock_start + period / 2 + 0.20n} {0.80 * vdd} {clock_start + period / 2 + 0.25n} {0.75 * vdd}
-+ {clock_start + period / 2 + 0.30n} {0.70 * vdd} {clock_start + period / 2 + 0.35n} {0.65 * vdd} {clock_start + period / 2 + 0.40n} {0.60 * vdd} {clock_start + period / 2 + 0.45n} {0.55 * vdd}
-+ {clock_start + period / 2 + 0.50n} {0.50 * vdd} {clock_start + period / 2 + 0.55n} {0.45 * vdd} {clock_start + period / 2 + 0.60n} {0.40 * vdd} {clock_start + period / 2 + 0.65n} {0.35 * vdd}
-+ {clock_start + period / 2 + 0.70n} {0.30 * vdd} {clock_start + period / 2 + 0.75n} {0.25 * vdd} {clock_start + period / 2 + 0.80n} {0.20 * vdd} {clock_start + period / 2 + 0.85n} {0.15 * vdd}
-+ {clock_start + period / 2 + 0.90n} {0.10 * vdd} {clock_start + period / 2 + 0.95n} {0.05 * vdd} {clock_start + period / 2 + 1.00n} 0 {clock_start + period / 2 + 1.05n} 0
-+ {clock_start + period / 2 + 1.10n} 0 {clock_start + period / 2 + 1.15n} 0 {clock_start + period / 2 + 1.20n} 0 {clock_start + period / 2 + 1.25n} 0
-+ {clock_start + period / 2 + 1.30n} 0 {clock_start + period / 2 + 1.35n} 0 {clock_start + period / 2 + 1.40n} 0 {clock_start + period / 2 + 1.45n} 0
-+ {clock_start + period / 2 + 1.50n} 0 {clock_start + period / 2 + 1.55n} 0 {clock_start + period / 2 + 1.60n} 0 {clock_start + period / 2 + 1.65n} 0
-+ {clock_start + period / 2 + 1.70n} 0 {clock_start + period / 2 + 1.75n} 0 {clock_start + period / 2 + 1.80n} 0 {clock_start + period / 2 + 1.85n} 0
-+ {clock_start + period / 2 + 1.90n} 0 {clock_start + period / 2 + 1.95n} 0 {clock_start + period / 2 + 2.00n} 0 {clock_start + period / 2 + 2.05n} 0
-+ {clock_start + period / 2 + 2.10n} 0 {clock_start + period / 2 + 2.15n} 0 {clock_start + period / 2 + 2.20n} 0 {clock_start + period / 2 + 2.25n} 0
-+ {clock_start + period / 2 + 2.30n} 0 {clock_start + period / 2 + 2.35n} 0 {clock_start + period / 2 + 2.40n} 0 {clock_start + period / 2 + 2.45n} 0
-+ {clock_start + period / 2 + 2.50n} 0 {clock_start + period / 2 + 2.55n} 0 {clock_start + period / 2 + 2.60n} 0 {clock_start + period / 2 + 2.65n} 0
-+ {clock_start + period / 2 + 2.70n} 0 {clock_start + period / 2 + 2.75n} 0 {clock_start + period / 2 + 2.80n} 0 {clock_start + period / 2 + 2.85n} 0
-+ {clock_start + period / 2 + 2.90n} 0 {clock_start + period / 2 + 2.95n} 0 {clock_start + period / 2 + 3.00n} 0 {clock_start + period / 2 + 3.05n} 0
-+ {clock_start + period / 2 + 3.10n} 0 {clock_start + period / 2 + 3.15n} 0 {clock_start + period / 2 + 3.20n} 0 {clock_start + period / 2 + 3.25n} 0
-+ {clock_start + period / 2 + 3.30n} 0 {clock_start + period / 2 + 3.35n} 0 {clock_start + period / 2 + 3.40n} 0 {clock_start + period / 2 + 3.45n} 0
-+ {clock_start + period / 2 + 3.50n} 0 {clock_start + period / 2 + 3.55n} 0 {clock_start + period / 2 + 3.60n} 0 {clock_start + period / 2 + 3.65n} 0
-+ {clock_start + period / 2 + 3.70n} 0 {clock_start + period / 2 + 3.75n} 0 {clock_start + period / 2 + 3.80n} 0 {clock_start + period / 2 + 3.85n} 0
-+ {clock_start + period / 2 + 3.90n} 0 {clock_start + period / 2 + 3.95n} 0 {clock_start + period / 2 + 4.00n} 0 {clock_start + period} 0
++ 0 0 {clock_start} 0 {clock_start + 0.1n} {0.1 * vdd} {clock_start + 0.2n} {0.2 * vdd}
++ {clock_start + 0.3n} {0.3 * vdd} {clock_start + 0.4n} {0.4 * vdd} {clock_start + 0.5n} {0.5 * vdd} {clock_start + 0.6n} {0.6 * vdd}
++ {clock_start + 0.7n} {0.7 * vdd} {clock_start + 0.8n} {0.8 * vdd} {clock_start + 0.9n} {0.9 * vdd} {clock_start + 1.0n} {vdd}
++ {clock_start + 1.1n} {vdd} {clock_start + 1.2n} {vdd} {clock_start + 1.3n} {vdd} {clock_start + 1.4n} {vdd}
++ {clock_start + 1.5n} {vdd} {clock_start + 1.6n} {vdd} {clock_start + 1.7n} {vdd} {clock_start + 1.8n} {vdd}
++ {clock_start + 1.9n} {vdd} {clock_start + 2.0n} {vdd} {clock_start + 2.1n} {vdd} {clock_start + 2.2n} {vdd}
++ {clock_start + 2.3n} {vdd} {clock_start + 2.4n} {vdd} {clock_start + 2.5n} {vdd} {clock_start + 2.6n} {vdd}
++ {clock_start + 2.7n} {vdd} {clock_start + 2.8n} {vdd} {clock_start + 2.9n} {vdd} {clock_start + 3.0n} {vdd}
++ {clock_start + period / 2} {vdd} {clock_start + period / 2 + 0.1n} {0.9 * vdd} {clock_start + period / 2 + 0.2n} {0.8 * vdd} {clock_start + period / 2 + 0.3n} {0.7 * vdd}
++ {clock_start + period / 2 + 0.4n} {0.6 * vdd} {clock_start + period / 2 + 0.5n} {0.5 * vdd} {clock_start + period / 2 + 0.6n} {0.4 * vdd} {clock_start + period / 2 + 0.7n} {0.3 * vdd}
++ {clock_start + period / 2 + 0.8n} {0.2 * vdd} {clock_start + period / 2 + 0.9n} {0.1 * vdd} {clock_start + period / 2 + 1.0n} 0 {clock_start + period / 2 + 1.1n} 0
++ {clock_start + period / 2 + 1.2n} 0 {clock_start + period / 2 + 1.3n} 0 {clock_start + period / 2 + 1.4n} 0 {clock_start + period / 2 + 1.5n} 0
++ {clock_start + period / 2 + 1.6n} 0 {clock_start + period / 2 + 1.7n} 0 {clock_start + period / 2 + 1.8n} 0 {clock_start + period / 2 + 1.9n} 0
++ {clock_start + period / 2 + 2.0n} 0 {clock_start + period / 2 + 2.1n} 0 {clock_start + period / 2 + 2.2n} 0 {clock_start + period / 2 + 2.3n} 0
++ {clock_start + period / 2 + 2.4n} 0 {clock_start + period / 2 + 2.5n} 0 {clock_start + period / 2 + 2.6n} 0 {clock_start + period / 2 + 2.7n} 0
++ {clock_start + period / 2 + 2.8n} 0 {clock_start + period / 2 + 2.9n} 0 {clock_start + period / 2 + 3.0n} 0 {clock_start + period} 0
 + ) r={clock_start}
