@@ -25,6 +25,13 @@ OTA's offset and flicker noise sit at 10 kHz, where the integrator removes them.
 integrates the output and feeds it back through a chopped capacitor and a small auxiliary pair,
 which sets the high-pass corner.
 
+The control block, dilvox_ctrl, is SystemVerilog (rtl/) that the stock OpenROAD flow builds on
+sky130hd; the benches simulate its routed netlist, written as SPICE of kit cells. A
+real-number model of the amplifier in SystemVerilog (model/), run in Verilator, takes its
+parameters from transistor runs at each corner and carries what the transistor benches are too
+slow for: ten-second spectra with 50 Hz interference and the 0.05 Hz step recovery
+(doc/model.rst).
+
 ## Results
 
 <!-- results: written by doc/make_tables.py, do not edit -->
