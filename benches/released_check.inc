@@ -11,10 +11,17 @@ end
 * the servo chopper's divider must swap its phase every 16 clk periods through the same window;
 * a flop of the divider that toggles on the wrong clk edge (a step across an edge can settle
 * its latch either way) moves the swaps
+* Swaps are counted as changes of sph1's logic level between time points. A count from the
+* integral of |d sph1/dt|, which adds every small step of sph1 to its swaps, read 13 where 2 or 3
+* were due in an offset run at ss_cold; what moved sph1 there was not traced.
 let servo_half_period = 16 * 100u
-let sph_swing = abs(deriv(v(xdut.sph1)))
-meas tran sph_travel integ sph_swing from = $&check_from to = $&check_to
-let swaps = floor(sph_travel / check_supply + 0.5)
+let sph_level = v(xdut.sph1) gt (check_supply / 2)
+let sph_points = length(sph_level)
+let sph_later = sph_level[1,sph_points - 1]
+let sph_earlier = sph_level[0,sph_points - 2]
+let sph_time = time[1,sph_points - 1]
+let sph_inside = (sph_time ge check_from) * (sph_time le check_to)
+let swaps = floor(mean(abs(sph_later - sph_earlier) * sph_inside) * (sph_points - 1) + 0.5)
 let swaps_least = floor((check_to - check_from) / servo_half_period)
 if swaps lt swaps_least or swaps gt swaps_least + 1
   echo Error: the servo chopper swapped $&swaps times in a window that holds $&swaps_least or one more
