@@ -14,16 +14,20 @@ settled the latch either way. The flow's own deck check (one run of each netlist
 hand-written ripple divider miscount once too, and the earlier benches never checked the count.
 
 Fix: the bench clock (``benches/clock.inc``) keeps its 1 ns edges but carries a PWL corner
-every 100 ps through the first 3 ns of each edge, repeated every period, so the solver takes a
+every 100 ps through the first 6 ns of each edge, repeated every period, so the solver takes a
 point at least every 100 ps while the logic switches. On the logic alone at tt (3.6 ms, one
 run each) corners every 50 ps through 2 ns, with and without ``xmu=0.4``, and every 100 ps
 through 1.2 or 2 ns, and every 200 ps through 2 ns, all counted 0 to 31 and back to 0 exactly.
-The 3 ns span leaves room for the slower clock path at ss_cold. A first choice of 50 ps through
-4 ns roughly doubled the chopped transients' run time (the 40 Hz bench at tt ran past 45
-minutes where it took about 20 before, with other runs sharing the machine), so it was cut
-back. gear and ``trtol=1`` also counted right, but like gear against the synchroniser's flips
-before (clock_edges.rst), a right count in one run proves little, so the bench clock is the
-fix, and the count is checked in every run.
+That was not enough at the slow corner. With corners every 100 ps through 3 ns, CI's offset
+runs at ss_cold and 0 C (mismatch samples 4, 5 and 6, whose flops switch later) failed the
+count check below: in sample 4 the servo phase fell 1.5 ms after it rose instead of 1.6 ms.
+The same deck of sample 4 with corners every 50 ps through 4 ns, or every 100 ps through 6 ns,
+counted 1 to 31, 0 to 7 exactly through its first window (ngspice runs of CI's run.sp with only
+the clock changed, 2026-12-25). We keep 100 ps through 6 ns. The finer clock roughly doubles
+the chopped transients' run time, so the clocked benches' time-outs were raised. gear and
+``trtol=1`` also counted right on the logic alone, but like gear against the synchroniser's
+flips before (clock_edges.rst), a right count in one run proves little, so the count is
+checked in every run.
 
 Every transient bench now checks the count as well as the synchroniser
 (``benches/released_check.inc``): the servo phase must swap as often as the window allows, and
