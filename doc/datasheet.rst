@@ -153,12 +153,14 @@ model_gain row). It carries what the transistor benches are too slow for.
 
 .. figure:: plots/model_spectrum.png
 
-   Output spectrum of a ten-second model run at tt with 50 Hz common-mode interference
-   (``doc/plots/model_plots.py`` from the model bench's data).
+   Input-referred spectrum of a ten-second model run in the ECG range at tt with 0.5 V of 50 Hz
+   common mode, drawn by ``doc/plots/model_plots.py`` from the data of the model bench's tt run
+   of 2026-12-24 (commit 7ae42ed with the model files, before dilvox_ctrl was synthesised). At
+   the model's CMRR of about 143 dB the 50 Hz line stays under the noise.
 
 .. figure:: plots/model_step_ecg.png
 
-   Recovery from an input step in the ECG range at tt, on the model.
+   Recovery from an input step in the ECG range at tt, on the model, from the same run.
 
 Layout
 ------
@@ -177,8 +179,9 @@ Frequency response
 .. figure:: plots/response_eeg.png
 
    Differential gain in the EEG range with the choppers frozen in each phase, extracted core at
-   tt, drawn by ``doc/plots/make_plots.py`` (``make plots RUN=DIR``) from the curves that the
-   response bench wrote in the sign-off run named on the plot.
+   tt, drawn by ``doc/plots/make_plots.py`` from the curves that the response benches wrote in
+   ``signoff sim signoff/dilvox.toml ac_eeg ac_ecg noise --corner tt`` on commit 708b377
+   (2026-12-25). The two phases lie on top of each other.
 
 .. figure:: plots/response_ecg.png
 
@@ -208,7 +211,7 @@ figures are from the extracted core in CI's ``signoff run signoff/dilvox.toml`` 
 .. figure:: plots/noise_density.png
 
    Input-referred noise density in the EEG range at tt with the 10 kohm sources, from the same
-   run's noise bench. The upper curve is the frozen circuit, whose OTA flicker noise is not
+   run's noise bench (0.533 uVrms over the band). The upper curve is the frozen circuit, whose OTA flicker noise is not
    chopped. The lower one is the chopped estimate that the noise row integrates: the chopped
    devices at their density around 10 kHz, the others at baseband. ngspice has no periodic
    noise analysis, so both are estimates from .noise.

@@ -1,9 +1,10 @@
-"""The datasheet's response and noise plots, from a whole sign-off run: python3 doc/plots/make_plots.py ROOT
+"""The datasheet's response and noise plots from a sign-off run: python3 doc/plots/make_plots.py RUN [NAME]
 
-ROOT is the project tree in which `signoff run signoff/dilvox.toml` ran (CI's clean clone, for
-example). The EEG and ECG response benches write their frozen curves there (response_ph1.txt,
-clk high, and response_ph2.txt, clk low) and the noise bench its .noise data. Each plot names
-the run's commit. Needs matplotlib."""
+RUN is either the project tree in which `signoff run signoff/dilvox.toml` ran (CI's clean clone,
+for example), or the --out folder of `signoff sim signoff/dilvox.toml ac_eeg ac_ecg noise
+--corner tt`, which then needs NAME, the run's name for the plots. The EEG and ECG response
+benches write their frozen curves there (response_ph1.txt, clk high, and response_ph2.txt, clk
+low) and the noise bench its .noise data. Needs matplotlib."""
 
 import math
 import subprocess
@@ -45,7 +46,7 @@ def response(folder, title, output, commit):
     axes.set_ylim(0, 45)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower center")
-    axes.set_title(f"{title}, {CORNER}, extracted core (run on {commit})", fontsize=9)
+    axes.set_title(f"{title}, {CORNER}, extracted core ({commit})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
     plt.close(figure)
@@ -79,19 +80,25 @@ def density(folder, output, commit):
     axes.set_ylabel("Input-referred noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title(f"EEG range, {CORNER}, 10 kohm sources, extracted core (run on {commit})", fontsize=9)
+    axes.set_title(f"EEG range, {CORNER}, 10 kohm sources, extracted core ({commit})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
     plt.close(figure)
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         raise SystemExit(__doc__)
     root = Path(argv[1]).resolve()
-    commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True, check=True).stdout.strip()
     spec = root / "build" / "signoff" / "dilvox" / "spec"
+    if spec.is_dir():
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        commit = f"signoff run on {commit}"
+    elif len(argv) == 3:
+        spec, commit = root / "spec", argv[2]
+    else:
+        raise SystemExit(f"{root} holds no whole sign-off run, and no run name was given")
     response(spec / "ac_eeg" / CORNER, "EEG range", HERE / "response_eeg.png", commit)
     response(spec / "ac_ecg" / CORNER, "ECG range", HERE / "response_ecg.png", commit)
     density(spec / "noise" / CORNER, HERE / "noise_density.png", commit)
