@@ -80,6 +80,9 @@ Figures from `signoff run` of every configuration on a clean clone of commit 966
 | input-referred noise density of the extracted core at 10 kHz, choppers frozen, 10 kohm sources included (nV/rtHz) | at most 78 | 52.23 | 50.82 | 56.27 |  | extraction | met |
 <!-- end of results -->
 
+That run predates the model, the synthesised control logic and its flow, so their rows read
+"not measured" there. Their figures, each with its run, are in doc/datasheet.rst ("Figures").
+
 ![EEG response at tt](doc/plots/response_eeg.png)
 
 ## Ports
