@@ -30,13 +30,16 @@ flips before (clock_edges.rst), a right count in one run proves little, so the c
 checked in every run.
 
 That was still not the whole cure. In CI's run on 708b377, with corners every 100 ps through
-6 ns, offset at ss_cold, 0 C, mismatch sample 4 passed three windows of its equilibrium search
-and then, in the fourth, swapped the servo phase at 1.6 ms and again at 2.4 ms, after 8 periods
-instead of 16. That run was not traced. Two causes fit it: the solver again, at a later switching
-point of that sample's flops, or a real race in the synchronous counter between the two leaves
-of the flow's clock tree (bits 0 and 1 on one leaf, bits 2 to 4 on the other), which the flow's
-STA, without mismatch, does not see. A ripple counter, or the counter on one clock leaf, would
-rule out the second.
+6 ns, offset at ss_cold and 0 C slipped in two of its mismatch samples. Sample 4 passed three
+windows of its equilibrium search and then, in the fourth, swapped the servo phase at 1.6 ms and
+again at 2.4 ms, after 8 periods instead of 16. Sample 9 swapped first at 0.8 ms, in its first
+window. CI's deck of sample 9, rerun alone in ngspice with one thread and stopped after that
+window, counted 1 to 31, 0 to 7 exactly, and the two leaves of the flow's clock tree (bits 0
+and 1 on one, bits 2 to 4 on the other) crossed half the supply at the same time point, 1.29 ns
+after each falling edge (2026-12-25). So a race between the leaves does not show there, and the
+same deck counts right or wrong from one run to the next, which points at the solver again. Why
+the two runs of one deck differ was not traced (signoff's own ngspice set-up was not compared
+with the rerun's).
 
 Every transient bench now counts the servo phase's swaps through the window of its
 synchroniser check (``benches/released_check.inc``): they must be as many as the window allows,
