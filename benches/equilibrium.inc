@@ -31,7 +31,23 @@ Vrange range 0 {range_level}
 + v(xdut.xcore.vgp)={gate_level} v(xdut.xcore.vgn)={gate_level}
 + v(xdut.vsp)={servo_cm + preset / 2} v(xdut.vsn)={servo_cm - preset / 2}
 + v(xdut.xservo.vgp)={servo_ground + ground_offset / 2} v(xdut.xservo.vgn)={servo_ground - ground_offset / 2}
-* the reset synchroniser released (or set, with held=1) and the divider at zero, with every
-* inner node of the logic, read off the synthesised netlist by make ctrl
-+ v(xdut.rsti)={held * vdd} v(xdut.rstib)={(1 - held) * vdd}
-.include ../build/logic/ctrl_start.inc
+* the reset synchroniser released, as it stays once the circuit runs
++ v(xdut.xctrl.sync1)={held * vdd} v(xdut.xctrl.sync2)={held * vdd} v(xdut.rsti)={held * vdd}
++ v(xdut.rstib)={(1 - held) * vdd}
+
+* servo chopper divider at the count it leaves reset with, outputs and both latches of each flop
+.ic v(xdut.xctrl.div1)=0 v(xdut.xctrl.div1n)={vdd} v(xdut.xctrl.xdiv1.a_1847_47#)=0
++ v(xdut.xctrl.xdiv1.a_1283_21#)={vdd} v(xdut.xctrl.xdiv1.a_1108_47#)=0
++ v(xdut.xctrl.xdiv1.a_761_289#)=0 v(xdut.xctrl.xdiv1.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div2)=0 v(xdut.xctrl.div2n)={vdd} v(xdut.xctrl.xdiv2.a_1847_47#)=0
++ v(xdut.xctrl.xdiv2.a_1283_21#)={vdd} v(xdut.xctrl.xdiv2.a_1108_47#)=0
++ v(xdut.xctrl.xdiv2.a_761_289#)=0 v(xdut.xctrl.xdiv2.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div3)=0 v(xdut.xctrl.div3n)={vdd} v(xdut.xctrl.xdiv3.a_1847_47#)=0
++ v(xdut.xctrl.xdiv3.a_1283_21#)={vdd} v(xdut.xctrl.xdiv3.a_1108_47#)=0
++ v(xdut.xctrl.xdiv3.a_761_289#)=0 v(xdut.xctrl.xdiv3.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div4)=0 v(xdut.xctrl.div4n)={vdd} v(xdut.xctrl.xdiv4.a_1847_47#)=0
++ v(xdut.xctrl.xdiv4.a_1283_21#)={vdd} v(xdut.xctrl.xdiv4.a_1108_47#)=0
++ v(xdut.xctrl.xdiv4.a_761_289#)=0 v(xdut.xctrl.xdiv4.a_543_47#)={vdd}
+.ic v(xdut.xctrl.div5)=0 v(xdut.xctrl.div5n)={vdd} v(xdut.xctrl.xdiv5.a_1847_47#)=0
++ v(xdut.xctrl.xdiv5.a_1283_21#)={vdd} v(xdut.xctrl.xdiv5.a_1108_47#)=0
++ v(xdut.xctrl.xdiv5.a_761_289#)=0 v(xdut.xctrl.xdiv5.a_543_47#)={vdd}

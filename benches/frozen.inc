@@ -12,8 +12,6 @@ Vrange range 0 {range_level}
 * while its first Newton pass runs. released.inc names the released operating point of each
 * corner, range and clock level, and the first pass gets enough iterations to converge from it.
 .include released.inc
-* the logic's inner nodes, read off the synthesised netlist by make ctrl
-.include ../build/logic/ctrl_released.inc
 .option itl1=5000
 
 * If the first pass still fails, short spice3 gmin stepping fails fast and ngspice falls back

@@ -17,10 +17,9 @@ Where the first pass stops converging short of the corner (earlier cells stopped
 ss, because the servo's nodes carry only leakage), the values are those of the last point
 reached, and the bench falls back to its transient .op from there.
 
-The servo chopper's divider holds its count too. Each point is written for both servo chopper
-phases (servo_phase 0 and 1): the second is solved from the first with the phase nets and the
-nodes that they swap turned over. The logic's inner nodes are not written here: make ctrl reads
-them off the synthesised netlist into build/logic/ctrl_released.inc, which these runs include."""
+The servo chopper's divider holds its count too. Each point is written for both states of its
+last stage (servo_phase 0 and 1): the second is solved from the first with that flop, the
+servo chopper phases and the nodes that they swap turned over."""
 
 import os
 import re
@@ -58,12 +57,12 @@ RANGES = ("eeg", "ecg")
 CLOCK_LEVELS = (1, 0)
 SERVO_PHASES = (0, 1)
 
-# The logic's inner nodes come from build/logic/ctrl_released.inc (make ctrl), which picks them
-# by clock level and servo phase, so only the servo chopper's phase nets at the logic's ports
-# are turned over here for the other servo phase.
-SERVO_PHASE = "xdut.sph1"
-TURNED_NETS = {"xdut.sph1", "xdut.sph1b", "xdut.sph2", "xdut.sph2b"}
-LOGIC = ROOT / "build" / "logic"
+# the divider's last stage and the logic after it, turned over for the other servo phase
+DIVIDER_LAST = "xdut.xctrl.div5"
+TURNED = ("xdut.xctrl.xdiv5.", "xdut.xctrl.xsnor", "xdut.xctrl.xsph", "xdut.xctrl.xsdly")
+TURNED_NETS = {"xdut.xctrl.div5", "xdut.xctrl.div5n", "xdut.xctrl.sph1_int", "xdut.xctrl.sph2_int",
+               "xdut.xctrl.sph1_n", "xdut.xctrl.sph2_n", "xdut.xctrl.sdly1", "xdut.xctrl.sdly2",
+               "xdut.xctrl.sfb1", "xdut.xctrl.sfb2", "xdut.sph1", "xdut.sph1b", "xdut.sph2", "xdut.sph2b"}
 # servo nodes inside its chopper, which change sides with the phase
 SWAPPED = (("xdut.xservo.gp", "xdut.xservo.gn"), ("xdut.xservo.dp", "xdut.xservo.dn"),
            ("xdut.xservo.ta", "xdut.xservo.tb"))
@@ -92,10 +91,7 @@ HEADER = """* {title}
 .include {combined}/rescap/{rescap}__lin.spice
 .include {standard_cells}
 {cells}
-.include {logic}/dilvox_ctrl.sp
 .include {benches}/dut.inc
-.param clock_high={clock_high} servo_phase={servo_phase}
-.include {logic}/ctrl_released.inc
 .temp {temp:.6g}
 .option gmin=1e-15
 .param vdd={vdd:.6g} ibias=250n
@@ -146,13 +142,10 @@ class Point:
         fet, res, cap, rescap = CORNERS[self.corner][:4]
         cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp"))
                           if path.name not in ("dilvox.sp", "dilvox_core.sp", "modulator.sp"))
-        if not (LOGIC / "ctrl_released.inc").exists():
-            raise SystemExit("build/logic has no synthesised control logic: run make ctrl first")
         range_level = self.supply if self.range_name == "ecg" else 0
         return HEADER.format(title=title, corner_factor=self.fraction, combined=COMBINED, fet=fet, res=res,
                              cap=cap, rescap=rescap, standard_cells=STANDARD_CELLS, cells=cells, benches=HERE,
-                             temp=self.temp, vdd=self.supply, range_level=range_level, logic=LOGIC,
-                             clock_high=self.level, servo_phase=self.phase) + body
+                             temp=self.temp, vdd=self.supply, range_level=range_level) + body
 
     def __str__(self):
         return (f"{self.corner} files, corner_factor {self.fraction:.4g}, {self.supply:.4g} V, {self.temp:.4g} C, "
@@ -195,11 +188,10 @@ def seed(range_name, level, scratch):
     folder, _ = run(point.deck("typical .op and release", SEED.format(level=level * point.supply)), scratch)
     found = voltages(folder / "op.raw")
     released = voltages(folder / "tran.raw")
-    found = {name: value for name, value in found.items() if not name.startswith("xdut.xctrl.")}
-    found |= {name: value for name, value in released.items() if name in ("xdut.rsti", "xdut.rstib", *TURNED_NETS)}
+    found |= {name: value for name, value in released.items() if name.startswith("xdut.xctrl.") or name in ("xdut.rsti", "xdut.rstib")}
     if found["xdut.rsti"] > point.supply / 2:
         raise SystemExit(f"with clk at {level} the transient ended with the synchroniser still in reset; see {folder}")
-    if found[SERVO_PHASE] > point.supply / 2:
+    if found[DIVIDER_LAST] > point.supply / 2:
         found = turned(found, point.supply)
     return found
 
@@ -208,7 +200,7 @@ def turned(found, supply):
     """The same point with the divider's last stage in its other state, as a start."""
     result = dict(found)
     for name, value in found.items():
-        if name in TURNED_NETS:
+        if name in TURNED_NETS or name.startswith(TURNED):
             result[name] = supply - value
     for first, second in SWAPPED:
         result[first], result[second] = found[second], found[first]
@@ -225,9 +217,9 @@ def solve(point, start, scratch):
     found = voltages(folder / "op.raw")
     if found["xdut.rsti"] > point.supply / 2 or abs(found["outp"] + found["outn"] - point.supply) > 0.4:
         return None
-    if (found[SERVO_PHASE] > point.supply / 2) != bool(point.phase):
+    if (found[DIVIDER_LAST] > point.supply / 2) != bool(point.phase):
         return None
-    return {name: value for name, value in found.items() if not name.startswith("xdut.xctrl.")}
+    return found
 
 
 def continuation(corner, range_name, level, start, scratch):

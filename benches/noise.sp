@@ -18,7 +18,30 @@ foreach clock 1 0
 * noise-only source and drain nodes behind 1e3 S in the .op that noise makes for itself. Where
 * the held clock leaves a latch node floating, only gmin sets that pair's level, far below the
 * matrix's resolution, and the .op fails. Their charge-based noise model needs no such nodes.
-  .include ../build/logic/ctrl_noise.inc
+  altermod @m.xdut.xctrl.xsync1.x8.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xsync1.x20.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xsync2.x8.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xsync2.x20.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv1.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv2.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv3.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv4.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x7.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x11.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x12.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
+  altermod @m.xdut.xctrl.xdiv5.x17.msky130_fd_pr__special_nfet_01v8[tnoimod] = 0
 
 * The transient fallback of the first .op can end in the false state of the common-mode
 * loops; a second .op started from it converges directly to the real one.

@@ -3,9 +3,6 @@
 .include dut.inc
 .param period=100u ramp=100u t_release=1.05m clock_start=50u t_end=3m
 .csparam check_from={t_release + 3 * period} check_to={t_end} t_end={t_end} supply={vdd}
-* the run goes 1 us past the reading, since 3 ms is a clock edge, whose corners leave the
-* last time point just short of it
-.csparam t_stop={t_end + 1u}
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Ibias vdd ibias pwl(0 0 {ramp} {ibias})
 .include clock.inc
@@ -14,7 +11,7 @@ Vrange range 0 {range_level}
 Vsig sigp cm dc 0
 
 .control
-tran 0.5u $&t_stop 0 2u
+tran 0.5u $&t_end 0 2u
 .include levels.inc
 .include released_check.inc
 let out_cm = (v(outp) + v(outn)) / 2

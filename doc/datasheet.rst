@@ -6,7 +6,7 @@ SKY130 at 1.62 to 1.98 V and 0 to 70 C. Its gain is Cin/Cfb = 100 (40 dB), set b
 capacitors against one. The EEG range (range = 0) passes 0.5 to 100 Hz and the ECG range
 (range = 1) 0.05 to 150 Hz. The core (modulator, capacitor array, OTA and first-stage CMFB)
 is drawn, and every sign-off bench simulates it from its extracted layout, with the other
-analog blocks as schematics and the control logic as the routed netlist of its flow. Each
+analog blocks as schematics and the control logic as its hand-written cell netlist. Each
 figure says where it comes from: the extracted core (with the other blocks as schematics),
 the extracted core alone, the model, or the logic and its flow.
 
@@ -168,7 +168,8 @@ Blocks
    * - dilvox_ctrl
      - non-overlapping phases with kit delay cells, two-flop reset synchroniser, range
        buffers, the servo chopper's divide-by-32; SystemVerilog built by the stock OpenROAD
-       flow, and simulated in every bench as its routed netlist (doc/logic.rst, doc/flow.rst)
+       flow (doc/logic.rst, doc/flow.rst); the benches still simulate the hand-written cell
+       netlist of the same logic, an open item
 
 The whole amplifier draws 5.46 uA at tt, bias and clock driver included (from CI's
 ``signoff run signoff/dilvox.toml`` on commit 9667476 on 2026-12-24, extracted core).
@@ -211,7 +212,8 @@ Frequency response
    Differential gain in the EEG range with the choppers frozen in each phase, extracted core at
    tt, drawn by ``doc/plots/make_plots.py`` from the curves that the response benches wrote in
    ``signoff sim signoff/dilvox.toml ac_eeg ac_ecg noise --corner tt`` on commit 708b377
-   (2026-12-25). The two phases lie on top of each other.
+   (2026-12-25), whose benches simulated the routed netlist of dilvox_ctrl (frozen clock, so
+   the logic only holds its state). The two phases lie on top of each other.
 
 .. figure:: plots/response_ecg.png
 
@@ -275,6 +277,8 @@ What is not verified
   periodic noise analysis and its devices are silent in transient.
 - The model's common-mode conversion comes from the transistor run described in doc/model.rst,
   which leaves out what that page lists; its CMRR row is a stretch row and gates nothing.
+- The transistor benches simulate the hand-written cell netlist of dilvox_ctrl, not the routed
+  netlist of its flow, and no bench checks the servo divider's count (signoff/pending).
 - Only the core is drawn. The servo, integrator, second CMFB, bias and the wiring between
   blocks are schematics with estimated wire loads; dilvox_ctrl is a routed block of its own,
   not yet placed beside the core.

@@ -46,3 +46,14 @@ synchroniser check (``benches/released_check.inc``): they must be as many as the
 and the first and last must lie a whole number of 16-period steps apart, within 25 us. A slip
 is printed (``servo_swaps_off``, ``servo_slip_us``) with a warning, and stops nothing, since the
 case above is open (signoff/pending, servo_divider_count).
+
+Taken back
+----------
+
+The offset runs at ss_cold and 70 C in the same CI run failed in other ways with the routed
+netlist: samples 1 and 4 did not start from their stored state, sample 2's .op failed, and
+sample 3 slipped as above. None of this was traced before the session's end, so the benches
+went back to the hand-written cell netlist (cells/dilvox_ctrl.sp) with the 1 ns pulse clock and
+no count check, as they were when they last passed CI. The finer clock, the count check and the
+starting states read off the routed netlist are in the history (commits a762356 to 03264c5),
+and the switch is an open item (ctrl_routed_in_benches and servo_divider_count).

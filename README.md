@@ -26,7 +26,9 @@ integrates the output and feeds it back through a chopped capacitor and a small 
 which sets the high-pass corner.
 
 The control block, dilvox_ctrl, is SystemVerilog (rtl/) that the stock OpenROAD flow builds on
-sky130hd; the benches simulate its routed netlist, written as SPICE of kit cells. A
+sky130hd, and whose routed netlist `make ctrl` writes as SPICE of kit cells. The transistor
+benches still simulate the earlier hand-written cell netlist of the same logic
+(cells/dilvox_ctrl.sp); the switch is an open item of `signoff/pending`. A
 real-number model of the amplifier in SystemVerilog (model/), run in Verilator, takes its
 parameters from transistor runs at each corner and carries what the transistor benches are too
 slow for: ten-second spectra with 50 Hz interference and the 0.05 Hz step recovery
@@ -115,8 +117,8 @@ runs every bench at every corner and judges its figures), ngspice 45, Magic, Yos
 with OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow by default), Verilator, Icarus
 Verilog, Python 3, a Python with the KLayout module (`$PYTHON_EXE`, /opt/eda/bin/python3 by
 default) and the SKY130 PDK under `$PDK_ROOT`. `make layout` draws the core into build/layout,
-and `make ctrl` builds the control logic through the flow into build/logic; every bench
-simulates both. On a fresh machine two commands do everything, set-up included:
+and `make ctrl` builds the control logic through the flow into build/logic, which the logic
+bench's gate-level reset test reads. On a fresh machine two commands do everything, set-up included:
 
     make test       # installs pytest, patch, Verilator and Icarus where missing, runs the project's tests
     make signoff    # draws the core, builds the logic, runs signoff on every configuration, prints the open items
