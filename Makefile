@@ -41,11 +41,11 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/dilvox_core_devices.tcl > devices.log
 	$(PYTHON_EXE) layout/dilvox_core.py build/layout/dilvox_core_devices.gds build/layout/dilvox_core.gds
 
-# the control logic: the stock flow builds it, its routed netlist becomes SPICE of kit cells,
-# and its starting states for the benches are read off that netlist
+# the control logic: the stock flow builds it and its routed netlist becomes SPICE of kit cells
+# (python3 -m dilvox.ctrl_state reads the benches' starting states off that netlist, for the
+# switch of the benches to it, which is an open item)
 ctrl:
 	$(PYTHON) -m dilvox.flow --out build/logic
-	$(PYTHON) -m dilvox.ctrl_state build/logic/dilvox_ctrl.sp --out build/logic
 
 # one bench at one corner while designing, on the extracted core: make noise CORNER=ss_cold
 $(BENCHES): layout ctrl
