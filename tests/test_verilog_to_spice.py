@@ -16,9 +16,52 @@ def kit():
     return kit_cells(KIT)
 
 
+# net capacitance for tests/cases/ctrl_small.v, hand-written in the flow's SPEF form
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "ctrl_small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 u_div\.count\[0\]
+*2 _0_
+*3 tie
+
+*PORTS
+clk I
+q O
+qb O
+
+*D_NET *1 0.00125
+*CONN
+*I *5:Q O
+*END
+
+*D_NET *2 0.0005
+*END
+
+*D_NET *3 0
+*END
+
+*D_NET clk 0.002
+*END
+
+*D_NET q 0.0031
+*END
+
+*D_NET qb 0.0004
+*END
+"""
+
+
 def convert(kit, verilog=None, spef=True, ports=None):
     verilog = verilog if verilog is not None else (CASES / "ctrl_small.v").read_text()
-    spef_text = (CASES / "ctrl_small.spef").read_text() if spef else None
+    spef_text = SPEF if spef else None
     return to_spice(verilog, kit, spef_text, "ctrl_small.v", ports)
 
 
