@@ -17,7 +17,7 @@ def kit():
 
 
 # net capacitance for tests/cases/ctrl_small.v, hand-written in the flow's SPEF form
-SPEF = """*SPEF "ieee 1481-1999"
+SPEF = r"""*SPEF "ieee 1481-1999"
 *DESIGN "ctrl_small"
 *DIVIDER /
 *DELIMITER :
