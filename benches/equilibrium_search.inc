@@ -8,6 +8,11 @@
 * - two runs there, 20 mV of preset apart, measure how fast the servo output moves. Near the
 *   null the rate is linear in the mean output, and its zero is the null; the output's settled
 *   slope against the preset then gives the preset that holds it there.
+* A deck with no signal sets coarse_search = 0 before the include: the chopped amplifier then
+* stands within a mV of zero output at preset 0 (coarse presets of 0.05 to 0.4 mV in the
+* offset runs), so the two coarse runs are left out and the fine runs start at preset 0. The
+* first fine run measures the triangle, and a first fine run that settles more than 10 mV
+* from zero stops the search.
 * The servo's own chopper swaps every 16 clock periods and leaves a triangle on its output, so
 * each rate compares the servo output one whole servo chopper period (3.2 ms) apart.
 * Values are kept in variables, because reset drops the vectors.
@@ -37,6 +42,7 @@ alterparam servo_ground = $&ground_now
 alterparam gate_level = $&gate_now
 alterparam ground_offset = $ground_zero
 
+if $coarse_search
 * coarse: the output's slope against the preset
 alterparam preset = 0
 reset
@@ -87,31 +93,92 @@ let coarse_now = (0 - $first_value) / $slope
 set coarse = $&coarse_now
 echo output slope $slope against the preset, coarse preset $coarse V, triangle $triangle V
 echo servo amplifier input $first_ground V, moving $ground_slope V per V of servo output
+else
+  set coarse = 0
+  set triangle = 0
+  set first_ground = $ground_zero
+  set ground_slope = 0
+  * output against preset: a design figure, refined by the fine runs, used here only to start
+  * the second fine run near its own mean
+  set slope = 1.19
+end
 
 * fine: the servo's rate on either side of the coarse preset
 * Each rate goes with the mean output over the same stretch, start transient included, which
 * gives the null. The slope against the preset and the output at the coarse preset are taken
 * from the last 12 cycles, where the start has settled.
+* Without the coarse runs the first fine run starts its windows 0.3 ms earlier, and the second
+* one runs for the first half of a servo chopper period only: the servo chopper's phase (the
+* Gm offset's ramp and the integrator amplifier's offset step) is then the same in both runs'
+* windows, so the difference of their rates still gives the servo's rate against the output,
+* while the null comes from the first run's whole period.
+if $coarse_search
+  set early_from = 0.45m
+  set third_stop = 3.75m
+  set fourth_stop = 3.75m
+else
+  set early_from = 0.15m
+  set third_stop = 3.45m
+  set fourth_stop = 1.6m
+end
 alterparam settled = $triangle
 alterparam preset = $coarse
 let ground_now = $first_ground + $ground_slope * $coarse
 alterparam ground_offset = $&ground_now
 reset
-tran 0.5u 3.75m 0 2u
+tran 0.5u $third_stop 0 2u
 let check_from = 2 * 100u
-let check_to = 3.75m
+let check_to = $third_stop
 .include released_check.inc
 .include stored_start.inc
+let early_to = $early_from + 0.1m
+let late_from = $early_from + 3.2m
+let late_to = $early_from + 3.3m
+let mean_from = $early_from + 0.05m
+let mean_to = $early_from + 3.25m
+let settled_from = $third_stop - 1.2m
 let output = v(outp) - v(outn)
 let servo = v(xdut.vsp) - v(xdut.vsn)
-meas tran third_mean avg output from = 0.5m to = 3.7m
-meas tran third_settled avg output from = 2.55m to = 3.75m
-meas tran third_early avg servo from = 0.45m to = 0.55m
-meas tran third_late avg servo from = 3.65m to = 3.75m
+meas tran third_mean avg output from = $&mean_from to = $&mean_to
+meas tran third_settled avg output from = $&settled_from to = $third_stop
+meas tran third_early avg servo from = $early_from to = $&early_to
+meas tran third_late avg servo from = $&late_from to = $&late_to
+let grounds = v(xdut.xservo.vgp) - v(xdut.xservo.vgn)
+meas tran third_grounds avg grounds from = $&late_from to = $&late_to
+set third_ground = $&third_grounds
 set third_value = $&third_mean
 set third_level = $&third_settled
 let third_rate_now = (third_late - third_early) / 3.2m
 set third_rate = $&third_rate_now
+if $coarse_search = 0
+  if abs(third_settled) > 10m
+    echo Error: at preset 0 the output settled $&third_settled V from zero, too far for the fine search alone
+    quit
+  end
+  * the triangle, sampled at whole clock periods in the settled window
+  let sample_sum = 0
+  let cycle = 23
+  while cycle <= 34
+    let sample_time = cycle * 100u
+    meas tran sample find output at = $&sample_time
+    let sample_sum = sample_sum + sample
+    let cycle = cycle + 1
+  end
+  let triangle_now = sample_sum / 12 - third_settled
+  set triangle = $&triangle_now
+  set first_ground = $third_ground
+
+  * the half-period figures that the short second run repeats
+  meas tran third_half_mean avg output from = 0.2m to = 1.5m
+  meas tran third_mid avg servo from = 1.45m to = 1.55m
+  meas tran third_half_settled avg output from = 1.0m to = 1.6m
+  meas tran third_half_grounds avg grounds from = 1.45m to = 1.55m
+  let third_half_rate_now = (third_mid - third_early) / 1.3m
+  set third_half_rate = $&third_half_rate_now
+  set third_half_value = $&third_half_mean
+  set third_half_level = $&third_half_settled
+  set third_half_ground = $&third_half_grounds
+end
 
 let fourth_preset = $coarse + 0.02
 let fourth_start = $third_level + 0.02 * $slope + $triangle
@@ -120,24 +187,41 @@ alterparam preset = $&fourth_preset
 let ground_now = $first_ground + $ground_slope * fourth_preset
 alterparam ground_offset = $&ground_now
 reset
-tran 0.5u 3.75m 0 2u
+tran 0.5u $fourth_stop 0 2u
 let check_from = 2 * 100u
-let check_to = 3.75m
+let check_to = $fourth_stop
 .include released_check.inc
 .include stored_start.inc
 let output = v(outp) - v(outn)
 let servo = v(xdut.vsp) - v(xdut.vsn)
-meas tran fourth_mean avg output from = 0.5m to = 3.7m
-meas tran fourth_settled avg output from = 2.55m to = 3.75m
-meas tran fourth_early avg servo from = 0.45m to = 0.55m
-meas tran fourth_late avg servo from = 3.65m to = 3.75m
-let fourth_rate = (fourth_late - fourth_early) / 3.2m
-let rate_gain = (fourth_rate - $third_rate) / (fourth_mean - $third_value)
-let fine_slope = (fourth_settled - $third_level) / 0.02
+if $coarse_search
+  meas tran fourth_mean avg output from = 0.5m to = 3.7m
+  meas tran fourth_settled avg output from = 2.55m to = 3.75m
+  meas tran fourth_early avg servo from = 0.45m to = 0.55m
+  meas tran fourth_late avg servo from = 3.65m to = 3.75m
+  let fourth_rate = (fourth_late - fourth_early) / 3.2m
+  let rate_gain = (fourth_rate - $third_rate) / (fourth_mean - $third_value)
+  let fine_slope = (fourth_settled - $third_level) / 0.02
+  set fourth_rate_text = $&fourth_rate
+else
+  meas tran fourth_half_mean avg output from = 0.2m to = 1.5m
+  meas tran fourth_early avg servo from = 0.15m to = 0.25m
+  meas tran fourth_mid avg servo from = 1.45m to = 1.55m
+  meas tran fourth_half_settled avg output from = 1.0m to = 1.6m
+  let grounds = v(xdut.xservo.vgp) - v(xdut.xservo.vgn)
+  meas tran fourth_half_grounds avg grounds from = 1.45m to = 1.55m
+  let fourth_half_rate = (fourth_mid - fourth_early) / 1.3m
+  let rate_gain = (fourth_half_rate - $third_half_rate) / (fourth_half_mean - $third_half_value)
+  let fine_slope = (fourth_half_settled - $third_half_level) / 0.02
+  let ground_slope_now = (fourth_half_grounds - $third_half_ground) / 0.02
+  set ground_slope = $&ground_slope_now
+  set fourth_rate_text = $&fourth_half_rate
+end
 let null = $third_value - $third_rate / rate_gain
 set rate_gain = $&rate_gain
+set slope = $&fine_slope
 let preset_found = $coarse + (null - $third_level) / fine_slope
-echo servo rates $third_rate and $&fourth_rate V/s, null $&null V
+echo servo rates $third_rate and $fourth_rate_text V/s, rate gain $rate_gain per s, null $&null V
 echo servo preset $&preset_found V
 * negative feedback: the servo moves the mean output towards the null
 if fine_slope * rate_gain >= 0

@@ -304,7 +304,10 @@ def main():
                     lambda case: other_phase(*reached[case], scratch), list(reached))):
                 points[case + (1,)] = found
 
-    names = [name for name in points["tt", "eeg", 1, 0] if all(name in found for found in points.values())]
+    # The benches simulate the drawn core from its extracted netlist, whose inner nets have other
+    # names, so only nets outside it get a nodeset.
+    names = [name for name in points["tt", "eeg", 1, 0] if all(name in found for found in points.values())
+             and not name.startswith("xdut.xcore.")]
     lines = ["* Released operating point of the frozen benches, written by benches/make_nodesets.py; do not edit",
              "* Each value is picked by corner (from vdd), by range_level, by clock_high and by servo_phase,",
              "* the state of the servo chopper's divider (alterparam servo_phase = 1 selects the other).",

@@ -1,10 +1,12 @@
-* Dilvox residual offset at the servo's chopped operating point, EEG range
+* Dilvox residual offset at the servo's chopped operating point
+* range_level selects the range (0 EEG, vdd ECG), and the sign-off rows run both
 .param vdd=1.8 ibias=250n range_level=0
 .include dut.inc
 .include equilibrium.inc
 Vsig sigp cm dc 0
 
 .control
+set coarse_search = 0
 .include equilibrium_search.inc
 
 * 20 cycles to settle, 50 measured
@@ -53,22 +55,26 @@ print pair_offset_uv
 
 * release from reset: the servo output as rsti falls and 20 cycles later, which shows what
 * the reset leaves on Cs (the servo amplifier's offset, which the servo then integrates away)
-alterparam held = 1
-alterparam preset = 0
-alterparam settled = 0
-alterparam ground_offset = 0
-reset
-tran 0.5u 2.6m 0 2u
-let servo = (v(xdut.vsp) - v(xdut.vsn)) * 1000
-meas tran release_time when v(xdut.rsti) = $half_supply fall = 1
-let check_from = release_time + 3 * 100u
-let check_to = 2.6m
-.include released_check.inc
-meas tran servo_release_mv find servo at = $&release_time
-let later_time = release_time + 2m
-meas tran servo_later_mv find servo at = $&later_time
-* the same step of the servo output, referred to the input through the output's slope
-let release_step_uv = abs(servo_later_mv - servo_release_mv) / 1000 * $slope / 100 * 1e6
-print release_step_uv
+* Its row is held in the EEG range, so the ECG runs leave it out.
+let range_now = v(range)[0]
+if range_now < $half_supply
+  alterparam held = 1
+  alterparam preset = 0
+  alterparam settled = 0
+  alterparam ground_offset = 0
+  reset
+  tran 0.5u 2.6m 0 2u
+  let servo = (v(xdut.vsp) - v(xdut.vsn)) * 1000
+  meas tran release_time when v(xdut.rsti) = $half_supply fall = 1
+  let check_from = release_time + 3 * 100u
+  let check_to = 2.6m
+  .include released_check.inc
+  meas tran servo_release_mv find servo at = $&release_time
+  let later_time = release_time + 2m
+  meas tran servo_later_mv find servo at = $&later_time
+  * the same step of the servo output, referred to the input through the output's slope
+  let release_step_uv = abs(servo_later_mv - servo_release_mv) / 1000 * $slope / 100 * 1e6
+  print release_step_uv
+end
 .endc
 .end

@@ -7,6 +7,7 @@
 Vsig sigp cm dc {electrode_offset}
 
 .control
+set coarse_search = 1
 .include equilibrium_search.inc
 
 tran 0.5u 7.05m 0 2u

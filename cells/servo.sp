@@ -57,24 +57,30 @@ Xgout_4 dn sph2 ep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Common-gate ladder of w=1 l=20 units. Its terminals (dump and the virtual
 * grounds) sit at about the same voltage, so the split follows the W/L ratios
 * in either current direction.
+* At 70 C the junction leakage of the virtual grounds and of the 1/100 chain
+* flows through that chain, and near its saturation current the chain turns the
+* amplifier offset and its own mismatch into a servo null of several mV in ECG
+* (doc/failures/servo_null.rst). So the chain is drawn as one stack with
+* uncontacted diffusions between its gates (w x 0.28 um each, half given to each
+* side below), and Xecg5 shares its virtual-ground diffusion with Xeeg.
 Xsh0_p ep vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
 Xeeg_p ep geeg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xser_p ep gecg n1_p vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsh1_p n1_p vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
-Xecg1_p n1_p gecg c1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg2_p c1_p gecg c2_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg3_p c2_p gecg c3_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg4_p c3_p gecg c4_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg5_p c4_p gecg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg1_p n1_p gecg c1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.14 pd=2.58 ps=0.28
+Xecg2_p c1_p gecg c2_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
+Xecg3_p c2_p gecg c3_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
+Xecg4_p c3_p gecg c4_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
+Xecg5_p c4_p gecg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0 pd=0.28 ps=0
 Xsh0_n en vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
 Xeeg_n en geeg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xser_n en gecg n1_n vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xsh1_n n1_n vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
-Xecg1_n n1_n gecg c1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg2_n c1_n gecg c2_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg3_n c2_n gecg c3_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg4_n c3_n gecg c4_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xecg5_n c4_n gecg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xecg1_n n1_n gecg c1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.14 pd=2.58 ps=0.28
+Xecg2_n c1_n gecg c2_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
+Xecg3_n c2_n gecg c3_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
+Xecg4_n c3_n gecg c4_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
+Xecg5_n c4_n gecg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0 pd=0.28 ps=0
 
 * divider gate and dump reference
 * The replica diode sets the ladder gate so the ladder saturates at about
@@ -114,11 +120,13 @@ Xcml cml_out cml_out vss vss sky130_fd_pr__nfet_01v8 w=144 l=2 nf=12 ad=20.88 as
 * The current is set by recovery after each CHhp swap, not by gain. A wide
 * pair keeps |Vgs| low, because the tail runs out of headroom at 1.62 V
 * with the virtual grounds near 0.5 V. The amplifier offset reaches the servo
-* input through the ladder output conductance (about 1.3x with rng = 1), so
-* the pair and loads are as large as the input devices.
+* input through the ladder output conductance, about 1.3x with rng = 1 and
+* several times that at 70 C, so the pair is large (1536 um2 per side). The
+* loads stay as they were: twice their area put the pole of their gates at cmn
+* next to the CMFB crossing (pm_cm 35 degrees at ff_hot).
 Xpb_amp atail in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-Xamp_p vsp vgp atail atail sky130_fd_pr__pfet_01v8 w=96 l=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-Xamp_n vsn vgn atail atail sky130_fd_pr__pfet_01v8 w=96 l=4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+Xamp_p vsp vgp atail atail sky130_fd_pr__pfet_01v8 w=384 l=4 nf=32 ad=55.7 as=57.4 pd=393 ps=405
+Xamp_n vsn vgn atail atail sky130_fd_pr__pfet_01v8 w=384 l=4 nf=32 ad=55.7 as=57.4 pd=393 ps=405
 Xamp_load_p vsp cmn_in vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 Xamp_load_n vsn cmn_in vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
@@ -148,10 +156,12 @@ Xcc_n vsn vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * reset switches
 * The virtual-ground switches see almost no voltage when open, so their
-* subthreshold leakage into the pA nodes stays small.
+* subthreshold leakage into the pA nodes stays small. Xrst_gg shares its two
+* diffusions with Xrst_gp and Xrst_gn, to keep junction leakage off the
+* virtual grounds.
 Xrst_gp vgp rsti dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrst_gn vgn rsti dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrst_gg vgp rsti vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_gg vgp rsti vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0 as=0 pd=0 ps=0
 Xrst_on vsp rsti vsn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrst_op vsp rstib vsn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -59,13 +59,13 @@ Operating conditions
      - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot)
    * - Temperature
      - 0 to 70 C
-     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset row adds 70 C at ss
+     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset rows add 70 C at ss
    * - Process and passives
      - SKY130 corners
      - tt; ss with high resistors and capacitors; ff with low ones
    * - Mismatch
      - ten fixed-seed samples
-     - offset and its own rows at ss, 1.62 V, 0 and 70 C; high-pass corners at ff_hot
+     - offset rows at ss, 1.62 V, 0 and 70 C, in both ranges; high-pass corners at ff_hot
    * - Electrode offset
      - up to 3 mV DC
      - servo_hold at every corner (see below)
@@ -135,7 +135,9 @@ and near its zero crossings (``residual_zero_pct``, 1.9 %).
 
 A Gm-C servo integrates the differential output. Its Gm is a 71 pA pfet pair, chopped at clk/32
 so that its offset averages out on the integrating capacitors, whose current is divided by 10
-(EEG) or 100 (ECG) into an active integrator with 50 pF per side. The servo
+(EEG) or 100 (ECG) into an active integrator with 50 pF per side. Its divider and integrator
+are drawn to keep junction leakage off the 1/100 branch, which at 70 C would otherwise turn the
+integrator amplifier's offset into a servo null beyond the offset limit in ECG. The servo
 output drives Chp through CHhp and the gates of a small degenerated auxiliary pair in the OTA,
 so the high-pass loop works with the clock running or held.
 

@@ -107,7 +107,7 @@ Second review
        leakage over gm_s). A bench that releases the servo from reset and stops 7 ms later
        sees about 1.4% of that error, since the EEG servo time constant is 318 ms.
      - high
-     - The offset bench starts each sample at the servo's chopped equilibrium: four short
+     - The offset bench starts each sample at the servo's chopped equilibrium: short
        chopped runs measure how fast the servo moves at two presets near its null, and the
        measured run starts where it stands still. The servo's own null does not fit the
        1.5 mV allowed at the output yet: its Gm pair and loads spread it by about 1.9 mV
@@ -244,3 +244,60 @@ one reviewer who saw only the specification and the changed plan, who reported f
        (doc/highpass_spread.rst), and the servo's mirror diodes are unit copies.
      - ``hp_eeg`` and ``hp_ecg`` at every corner, their mismatch rows at ff_hot, and the
        crossings run (doc/crossings.rst).
+
+Review of a proposed servo change
+---------------------------------
+
+In the ECG range at ss, 1.62 V and 70 C the offset missed its limit
+(doc/failures/servo_null.rst). A first repair proposed to chop the whole servo up to its
+integrating capacitors, with the Gm's output chopper moved behind the divider onto the
+virtual grounds and the integrator amplifier chopped at its gates and drains, and to pay
+for the new ECG offset samples by a shorter equilibrium search. One reviewer, with only the
+specification, the plan and that proposal, worked cases through it and reported three
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Eight switches put their charge on the virtual grounds, where gm_s (11.5 pS in ECG)
+       must balance it, instead of on the divider's input. From the kit's threshold
+       mismatch a sample's residue is about 4 to 6 uV input-referred at one sigma, at any
+       temperature, and a DC reading of the null cannot see it.
+     - high
+     - The proposal was dropped: its bench runs at ss_cold, 70 C, ECG gave 13 to 32 uV in
+       five of six samples. The servo keeps its chopper at the divider's input, and the
+       null is mended at its cause, the leakage through the 1/100 chain and the
+       integrator amplifier's offset.
+     - ``offset_ecg`` (ten samples at ss_cold, 0 and 70 C) and ``offset`` in EEG.
+   * - 24
+     - Twenty ECG samples of 25 ms of chopped simulation each take CI from 114 to about
+       132 minutes, beyond the 120 minutes of a landing.
+     - high
+     - The offset bench's search drops its two coarse runs (the preset that zeroes the
+       output is within a mV of zero with no signal), its first fine run starts its
+       windows 0.3 ms earlier, and its second fine run covers half a servo chopper period
+       with the same servo phase in both runs' windows. The ECG runs leave out the release
+       run, whose row is held in EEG. A sample costs 12.3 ms (ECG) or 14.9 ms (EEG) in place
+       of 25.45 ms.
+     - CI's whole run time; each offset run prints ``null_distance_uv``, the distance from
+       the null that its search found.
+   * - 25
+     - The measured run starts the Miller integrator at the first fine run's triangle,
+       not at the found preset's.
+     - none
+     - No change. The triangle is the sampled phase's deviation from the window's mean, set
+       by the chopped OTA offset and not by the servo preset, and the run starts at the
+       found null plus that deviation.
+     - ``half_diff_uv`` of the offset bench.
+
+The reviewer also noted that a chopped integrator amplifier leaves its offset on the
+servo output as a square wave, which the 50-cycle window does not average to zero. That
+applied to the dropped proposal only.
+

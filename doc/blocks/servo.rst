@@ -31,6 +31,18 @@ in EEG. What stays unchopped is the integrator amplifier's offset (through the
 divider's output conductance), the servo chopper's charge injection and the
 leakage at the virtual grounds.
 
+In the ECG range at 70 C those unchopped terms grew to a null of up to 4.3 mV at
+the output, 43 uV input-referred (``doc/failures/servo_null.rst``). The n+
+junctions of the 1/100 chain and of the virtual grounds leak about 1.5 pA into
+that chain at ss, which then runs near its saturation current. There it is
+steep against the virtual grounds' voltage and passes the Gm output poorly, so
+the amplifier's offset and the chain's own mismatch need a large Gm output to
+balance. We cut the leakage rather than the chain's resistance, because a more
+conductive ladder turns the amplifier's offset into a larger null at every
+temperature. The chain is drawn as one stack with uncontacted diffusions between
+its gates, the devices on each virtual ground share their diffusions, and the
+amplifier pair has four times its former area.
+
 Gm and its chopper
 ~~~~~~~~~~~~~~~~~~
 
@@ -73,14 +85,25 @@ copy. The ladder then saturates at about 1/8 of the tail current, which bounds
 its output conductance. That conductance still turns the integrator
 amplifier's offset into a servo null (0.44 mV at the output per mV of amplifier
 offset, measured on the first build), so the amplifier input devices stay
-large. The dump node is an nfet diode carrying 25 nA from in_srv, at about
+large.
+
+The 1/100 branch is five units in series. It is drawn as one stack whose four
+inner diffusions carry no contact (w x 0.28 um each), and its last device
+shares its diffusion on the virtual ground with the EEG branch. Against five
+separate devices, the branch's diffusion perimeter falls from 23 to 2.2 um and
+its area from 2.6 to 1.1 um2, and with them its junction leakage. The netlist
+gives each inner diffusion half to the device on either side. The dump node is an nfet diode carrying 25 nA from in_srv, at about
 0.41 V (tt), 0.46 V (ss) and 0.35 V (ff).
 
 Integrator
 ~~~~~~~~~~
 
-The integrator amplifier is a pfet pair (w=96 l=4, 100 nA per side) with nfet
-loads. Each side has 50 pF (cap_mim_m3_1 stacked on cap_mim_m3_2) from the
+The integrator amplifier is a pfet pair (w=384 l=4, 100 nA per side) with nfet
+loads (w=32 l=8). The pair's area keeps its offset, which the ladder turns into
+a servo null, small. The loads keep their size, because their gates at cmn set
+a pole of the CMFB loop: with twice their area, pm_cm fell to 35 degrees at
+ff_hot, and 12 or 18 pF of compensation brought it back only to 45 and 52
+degrees. Each side has 50 pF (cap_mim_m3_1 stacked on cap_mim_m3_2) from the
 output to its virtual ground, with the middle plate on the virtual ground. The
 amplifier current is set by the recovery after each CHhp swap rather than by
 gain.
@@ -117,7 +140,8 @@ Reset
 Reset (rsti = 1) ties each virtual ground to dump, shorts the two virtual
 grounds together and shorts vsp to vsn. The virtual-ground switches are nfets,
 since those nodes sit near 0.4 V. When open they see almost no voltage, so
-their subthreshold leakage stays small.
+their subthreshold leakage stays small. The three are drawn in one row, so the
+switch between the virtual grounds shares both its diffusions.
 
 Connections and currents
 ------------------------
@@ -158,8 +182,8 @@ Xrep                     nfet_01v8 w=16 l=4 nf=4 on dump            ladder limit
 Xdump                    nfet_01v8 w=8 l=2 nf=4                     dump level near 0.4 V at 25 nA
 Xcma_*, Xcmb_*           pfet_01v8 w=2 l=4, 0.7 nA tails            Gm output CM loop
 Xcml                     nfet_01v8 w=144 l=2 nf=12                  loads match the core current at balance
-Xamp_p, Xamp_n           pfet_01v8 w=96 l=4 nf=8                    offset (unchopped), low ``|Vgs|`` for the tail
-Xamp_load_p, _n          nfet_01v8 w=32 l=8 nf=8                    offset (unchopped), 100 nA per side
+Xamp_p, Xamp_n           pfet_01v8 w=384 l=4 nf=32                  offset (unchopped), low ``|Vgs|`` for the tail
+Xamp_load_p, _n          nfet_01v8 w=32 l=8 nf=8                    100 nA per side, gate pole of the CMFB loop
 Xcs1/Xcs2                cap_mim_m3_1 + m3_2, 111.65 x 111.65 um    50 pF per side
 Xcc_p, Xcc_n             cap_mim_m3_1, 55 x 55 um                   about 6 pF, CMFB loop compensation
 Xrst_gp, _gn, _gg        nfet_01v8 w=0.42 l=0.5                     small junctions on the pS nodes

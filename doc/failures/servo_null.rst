@@ -61,3 +61,58 @@ Fix
   input-referred distance from its null), and sample 7 at 70 C from 1.9 to 14.4 uV, whose servo
   was still 4.4 uV from its null in the window. Which part of the extracted core moves the
   null was not traced.
+
+ECG range at 70 C
+-----------------
+
+Symptom
+  The offset bench ran the EEG range alone. In the ECG range (divider 100) at ss, 1.62 V and
+  70 C, three of the first eight samples missed the 15 uV limit: 0.11, 2.15, 18.7, 5.77, 7.39,
+  4.38, 24.5 and 19.2 uV for samples 1 to 8 (``signoff sim signoff/dilvox.toml offset
+  --corner ss_cold --samples 10 --at temp=70 --at range_level=1`` on commit 5326005 with the
+  ECG row added, extracted core; samples 9 and 10 were stopped before they ran). The servo
+  was at its equilibrium in those runs (0.07 to 8.1 uV of input-referred distance from its
+  null), so the null itself had moved: -1.88, -2.39 and +1.92 mV at the output for samples
+  3, 7 and 8.
+
+Cause
+  We read the servo's null at DC on the servo alone with its bias block: outputs held equal
+  by sources, each frozen servo phase solved by two operating points, and the two phases'
+  nulls averaged, for mismatch seeds 1 to 10 (scratch decks on the sign-off corner files,
+  not kept in the tree). The draws are not those of the bench's samples, since the decks
+  differ, but the spread matches: nulls up to 4.3 mV at the output in ECG at 70 C, against
+  0.74 mV in ECG at 0 C and 0.54 mV in EEG at 70 C.
+
+  At 70 C the n+ junctions on the 1/100 branch leak. The branch was five w=1 l=20 nfets
+  in series, each with its own contacted diffusions, so its four inner nodes leaked 0.27 pA
+  each, and the virtual grounds another 0.41 pA (the two ladder outputs and two reset
+  switches). In seed 7 the top device of the chain carried 1.47 pA and the virtual grounds
+  sat 59 mV below the dump node, so the chain ran near its saturation current. There it
+  passes a differential input poorly and is steep against its own output voltage, so the
+  integrator amplifier's offset across the virtual grounds, and the chain's mismatch, need a
+  large Gm output to balance. The same reading with the amplifier's offset removed by
+  chopping it (a diagnostic only) left up to 2.9 mV, which is the share of the ladder.
+
+Attempts
+  4. The whole servo chopped up to Cs: the Gm's output chopper moved behind the divider onto
+     the virtual grounds, and the integrator amplifier chopped at its gates and drains. The
+     DC reading fell to 0.05 mV, but the bench, which sees the switches' charge, gave 32,
+     24, 0.44, 14, 19 and 13 uV for samples 1 to 5 and 8 at ss_cold, 70 C, ECG, with nulls of
+     -3.1 to +0.05 mV, mostly negative. Eight switches now put their charge on the virtual
+     grounds undivided, where before it reached them through the divider. That the charge
+     set these nulls is an estimate, not traced. The change was dropped
+     (doc/design_review.rst).
+  5. Leakage compensation with p+ diffusions on the virtual grounds: 0.6 um2 per side only
+     moved their common mode from -58 to -34 mV, and 1.5 um2 drove it 1.16 V above dump,
+     because the chain cannot sink the surplus. Too narrow a window over the corners to use.
+  6. A ladder twice as wide: nulls up to 2.5 mV (DC reading), worse, because the amplifier's
+     offset then meets a larger conductance.
+
+Fix
+  The 1/100 chain is drawn as one stack whose inner diffusions carry no contact (w x 0.28 um
+  each), and its last device shares its virtual-ground diffusion with the EEG branch. The
+  integrator amplifier's pair has four times its former area (w=384 l=4 per side) and its
+  loads twice theirs (w=64 l=8). The loads grow less because their gates set the pole of
+  the servo's CMFB loop. The DC reading then gave at most 1.07 mV at the output in
+  ECG at 70 C, 0.44 mV in ECG at 0 C, 0.28 mV in EEG at 70 C and 0.29 mV in EEG at 0 C. The
+  offset bench's figures for the fixed design are in the servo's block document.
