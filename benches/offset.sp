@@ -1,6 +1,7 @@
 * Dilvox residual offset at the servo's chopped operating point
-* range_level selects the range (0 EEG, vdd ECG), and the sign-off rows run both
+* range_level drives the range pin (0 EEG, high ECG), and the sign-off rows run both
 .param vdd=1.8 ibias=250n range_level=0
+.csparam range_now={range_level}
 .include dut.inc
 .include equilibrium.inc
 Vsig sigp cm dc 0
@@ -56,7 +57,6 @@ print pair_offset_uv
 * release from reset: the servo output as rsti falls and 20 cycles later, which shows what
 * the reset leaves on Cs (the servo amplifier's offset, which the servo then integrates away)
 * Its row is held in the EEG range, so the ECG runs leave it out.
-let range_now = v(range)[0]
 if range_now < $half_supply
   alterparam held = 1
   alterparam preset = 0

@@ -300,3 +300,9 @@ Design failures met
 * The integrator's CMFB crossed near 60 kHz with 34 degrees of margin, next to
   the pole of the load gates at cmn. 6 pF from each output to vss brought it to
   66 degrees or more (``doc/failures/servo_cmfb_margin.rst``).
+* In the ECG range at ss and 70 C, junction leakage ran the 1/100 chain near
+  saturation and the servo null reached 4.3 mV at the output. Chopping the
+  whole servo up to Cs put its switches' charge on the virtual grounds and made
+  it worse. The chain is now one stack with uncontacted inner diffusions, the
+  virtual grounds' devices share their diffusions, and the amplifier pair has
+  four times its area (``doc/failures/servo_null.rst``).
