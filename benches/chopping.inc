@@ -2,6 +2,9 @@
 .param period=100u t_release=50u clock_start={t_release}
 .param t_open={t_release + 20 * period} t_close={t_open + 50 * period}
 .csparam check_from={t_release + 3 * period}
+* KLU solves these chopped runs about a quarter faster than the default solver, and agreed
+* with it to a few nV at the output. It breaks .noise, which only the frozen benches run.
+.option klu
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 .include clock.inc

@@ -21,6 +21,9 @@ Vrange range 0 {range_level}
 * outputs at 50 mV and the servo preset lost. Started from the .ic, the first pass converges
 * given enough iterations, as in the frozen benches.
 .option itl1=5000
+* KLU solves these chopped runs about a quarter faster than the default solver, and agreed
+* with it to a few nV at the output. It breaks .noise, which only the frozen benches run.
+.option klu
 
 * stored state: outputs at the servo's null, stage nodes at their common mode, OTA gates at
 * vcmi where the chip holds them, servo output at the preset, and its virtual grounds at their

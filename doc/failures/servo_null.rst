@@ -114,5 +114,15 @@ Fix
   integrator amplifier's pair has four times its former area (w=384 l=4 per side) and its
   loads twice theirs (w=64 l=8). The loads grow less because their gates set the pole of
   the servo's CMFB loop. The DC reading then gave at most 1.07 mV at the output in
-  ECG at 70 C, 0.44 mV in ECG at 0 C, 0.28 mV in EEG at 70 C and 0.29 mV in EEG at 0 C. The
-  offset bench's figures for the fixed design are in the servo's block document.
+  ECG at 70 C, 0.44 mV in ECG at 0 C, 0.28 mV in EEG at 70 C and 0.29 mV in EEG at 0 C.
+
+  CI's whole run on fb378f4 (2026-12-25) gave 0.72 to 8.85 uV at 0 C and 0.03 to 11.6 uV at
+  70 C in EEG, where sample 7 at 70 C had read 14.4 uV before. In ECG the runs whose servo
+  stood within 7.7 uV of its null read 0.04 to 14.3 uV at 0 C (nine samples) and 1.0 to
+  13.5 uV at 70 C (seven), against 18.7 to 24.5 uV for three of eight samples before. Four
+  ECG runs (sample 7 at both temperatures, samples 9 and 10 at 70 C) ended 19 to 49 uV from
+  their null, because the equilibrium search, cut to two fine runs so that CI could pay for
+  the ECG samples, does not settle the ten times slower ECG servo. Their offsets are not
+  measured, and the ECG row stays open until the search is made reliable there. Sample 10 at
+  0 C, settled, reads 14.3 uV, so the ECG margin at 0 C is thin too, for a reason the DC
+  reading (at most 4.4 uV at 0 C) does not show; it was not traced.
