@@ -107,12 +107,16 @@ def band_power(frequency, density, low, high):
         if s1 <= 0 or s2 <= 0:
             total += (s1 + s2) / 2 * (stop - start)
             continue
+        # A device with next to no noise jitters by many decades between two points, so the
+        # power law is taken relative to f1 and in logarithms, where f1 ** slope would overflow.
         slope = math.log(s2 / s1) / math.log(f2 / f1)
-        level = s1 / f1 ** slope
         if abs(slope + 1) < 1e-9:
-            total += level * math.log(stop / start)
+            total += s1 * f1 * math.log(stop / start)
         else:
-            total += level / (slope + 1) * (stop ** (slope + 1) - start ** (slope + 1))
+            base = math.log(s1 * f1)
+            upper = math.exp(base + (slope + 1) * math.log(stop / f1))
+            lower = math.exp(base + (slope + 1) * math.log(start / f1))
+            total += (upper - lower) / (slope + 1)
     return total
 
 

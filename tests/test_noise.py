@@ -32,6 +32,18 @@ def test_flicker_band_edges_swapped_fail():
         noise.band_power(frequency, density, 100, 0.5)
 
 
+def test_steep_segment_of_a_quiet_device_integrates():
+    # a density that jumps 80 decades in power between two points, as a device with next to no
+    # noise does in ngspice; the power law through the two points integrates to s2 f2 / (slope + 1)
+    # over the whole segment, within the rounding of the exponent
+    frequency, density = [8912.5, 10000.0], [math.sqrt(6.6e-57), math.sqrt(3.4e-49)]
+    slope = math.log(3.4e-49 / 6.6e-57) / math.log(10000.0 / 8912.5)
+    expected = (3.4e-49 * 10000.0 - 6.6e-57 * 8912.5) / (slope + 1)
+    assert noise.band_power(frequency, density, 8912.5, 10000.0) == pytest.approx(expected, rel=1e-6)
+    half = noise.band_power(frequency, density, 8912.5, 9500.0)
+    assert 0 < half < expected / 100
+
+
 def test_flicker_depends_on_which_edge_is_low():
     vectors = noise.read_raw(CASES / "flicker.noise")
     frequency, density = vectors["frequency"], vectors["onoise.m.xdut.xint.xpair1.msky130_fd_pr__nfet_01v8"]
