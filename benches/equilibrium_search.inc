@@ -1,4 +1,4 @@
-* Search for the servo's chopped operating point: four short chopped runs before the measured one
+* Search for the servo's chopped operating point: short chopped runs before the measured one
 * In chopped operation the servo integrates the mean output against its own null (what stays
 * unchopped in it: the integrator amplifier's offset through the divider, its chopper's charge
 * injection, and the leakage at its virtual grounds) and stands still where the two are equal.
