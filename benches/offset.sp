@@ -63,11 +63,11 @@ if range_now < $half_supply
   alterparam settled = 0
   alterparam ground_offset = 0
   reset
-  tran 0.5u 2.6m 0 2u
+  tran 0.5u 2.25m 0 2u
   let servo = (v(xdut.vsp) - v(xdut.vsn)) * 1000
   meas tran release_time when v(xdut.rsti) = $half_supply fall = 1
   let check_from = release_time + 3 * 100u
-  let check_to = 2.6m
+  let check_to = 2.25m
   .include released_check.inc
   meas tran servo_release_mv find servo at = $&release_time
   let later_time = release_time + 2m

@@ -284,7 +284,7 @@ findings.
        output is within a mV of zero with no signal), its first fine run starts its
        windows 0.3 ms earlier, and its second fine run covers half a servo chopper period
        with the same servo phase in both runs' windows. The ECG runs leave out the release
-       run, whose row is held in EEG. A sample costs 12.3 ms (ECG) or 14.9 ms (EEG) in place
+       run, whose row is held in EEG. A sample costs 12.3 ms (ECG) or 14.55 ms (EEG) in place
        of 25.45 ms. A whole run with these benches still took longer than 120 minutes, so
        every chopped run now uses ngspice's KLU solver, about a quarter faster. The shorter
        search left four of the twenty ECG runs far from the servo's operating point, so the
