@@ -78,35 +78,11 @@ Figures
 
 .. include:: figures.rst
 
-The table above is from the last whole sign-off run that finished, which predates the model, the
-synthesised logic and its flow. Their rows were measured in the runs below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Value
-     - Source and run
-   * - model 40 Hz gain against the chopped transistors (dB)
-     - at most 0.2
-     - 0.075 (tt), 0.091 (ss_cold)
-     - model bench, ``signoff sim signoff/dilvox.toml model`` at each corner, 2026-12-24, on
-       commit 7ae42ed with the model files (hand-written logic, 1 ns pulse clock); ff_hot's
-       first run stopped at its fit check, and after the fit band moved to 0.1 Hz the saved runs
-       refitted to 0.067, 0.081 and 0.077 dB
-   * - CMRR at 50 Hz on the model (dB, stretch)
-     - at least 90
-     - 143.3 (tt), 143.6 (ss_cold)
-     - the same runs; the common-mode conversion comes from a frozen run (doc/model.rst)
-   * - logic testbench failures; unknown outputs after reset
-     - 0; 0
-     - 0; 0
-     - logic bench, ``signoff sim signoff/dilvox.toml logic``, 2026-12-24
-   * - routing violations; setup and hold slack, slow and fast corners (ns)
-     - 0; at least 0
-     - 0; 8.53 and 0.135
-     - flow bench and ``make ctrl``, 2026-12-24 and 2026-12-25, on rtl/ of 74f3b1b
+The table above is from CI's whole run on fb378f4, which also ran the model, the synthesised
+logic and its flow. Its noise rows read "not measured", because the noise estimate stopped at
+ss_cold on an overflow in its own code; on that run's files the fixed code gives 0.530, 0.517 and
+0.570 uVrms (tt, ss_cold, ff_hot) and an NEF of 6.00 at tt
+(doc/failures/noise_power_law_overflow.rst). The ECG offset row is open (``signoff/pending``).
 
 Operation
 ---------

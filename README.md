@@ -37,53 +37,61 @@ slow for: ten-second spectra with 50 Hz interference and the 0.05 Hz step recove
 ## Results
 
 <!-- results: written by doc/make_tables.py, do not edit -->
-Figures from `signoff run` of every configuration on a clean clone of commit 9667476, 2026-12-24 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
+Figures from `signoff run` of every configuration on a clean clone of commit fb378f4, 2026-12-25 (dilvox: SIGNOFF FAIL, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch samples | Source | State |
 |---|---|---|---|---|---|---|---|
-| input-referred noise, EEG range, 0.5 to 100 Hz, 10 kohm sources included (estimate from .noise) (uVrms) | at most 0.8 | 0.5325 to 0.5332 | 0.5193 to 0.5199 | 0.5715 to 0.5723 |  | extracted core | met |
-| noise efficiency factor, Itot with bias and clock drivers, B = 99.5 Hz | at most 8 | 6.024 to 6.031 |  |  |  | extracted core | met (stretch) |
-| midband gain at 10 Hz, EEG range (dB) | 39.7 to 40.3 | 40.02 to 40.04 | 40.01 to 40.02 | 40.04 to 40.05 |  | extracted core | met |
+| input-referred noise, EEG range, 0.5 to 100 Hz, 10 kohm sources included (estimate from .noise) (uVrms) | at most 0.8 |  |  |  |  | extracted core | not measured |
+| noise efficiency factor, Itot with bias and clock drivers, B = 99.5 Hz | at most 8 | 5.993 to 6.001 |  |  |  | extracted core | met (stretch) |
+| midband gain at 10 Hz, EEG range (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.04 to 40.06 |  | extracted core | met |
 | midband gain at 10 Hz, ECG range (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.02 to 40.03 |  | extracted core | met |
-| high-pass corner, EEG range (Hz) | 0.35 to 0.65 | 0.5024 | 0.4045 | 0.5754 |  | extracted core | met |
-| high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04958 | 0.03943 to 0.03944 | 0.0538 to 0.05382 |  | extracted core | met |
+| high-pass corner, EEG range (Hz) | 0.35 to 0.65 | 0.5033 | 0.4054 | 0.5668 |  | extracted core | met |
+| high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04962 | 0.03952 | 0.05266 to 0.05267 |  | extracted core | met |
 | low-pass corner, EEG range (Hz) | 100 to 200 | 138.9 | 122 | 155.4 |  | extracted core | met |
-| low-pass corner, ECG range (Hz) | 150 to 300 | 207.7 | 182.5 | 233.3 to 233.4 |  | extracted core | met |
-| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.766 to 10.38; ss_cold temp=70 0.06276 to 14.42 | extracted core | met |
-| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.506 | 3.119 | 3.955 |  | extracted core | met |
+| low-pass corner, ECG range (Hz) | 150 to 300 | 207.7 | 182.5 | 233.2 |  | extracted core | met |
+| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.7199 to 8.849; ss_cold temp=70 0.02657 to 11.55 | extracted core | met |
+| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.483 | 3.116 | 3.952 |  | extracted core | met |
 | supply current with bias and clock drivers, mean over whole chopper cycles (uA) | at most 24 | 5.461 |  |  |  | extracted core | met |
-| phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.2 | 89.76 to 89.87 |  | extracted core | met |
-| phase margin of every common-mode loop (deg) | at least 55 | 68.05 to 180 | 70.22 to 180 | 65.81 to 180 |  | extracted core | met |
-| phase margin of the DC servo loop, both ranges (deg) | at least 55 | 89.04 to 89.72 | 88.57 to 89.73 | 85.93 to 89.26 |  | extracted core | met |
+| phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.19 | 89.75 to 89.88 |  | extracted core | met |
+| phase margin of every common-mode loop (deg) | at least 55 | 68.07 to 180 | 70.15 to 180 | 65.82 to 180 |  | extracted core | met |
+| phase margin of the DC servo loop, both ranges (deg) | at least 55 | 89.02 to 89.71 | 88.56 to 89.72 | 85.32 to 89.21 |  | extracted core | met |
 | output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.927 | 9.884 | 4.837 |  | extracted core | met |
-| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3512 | 0.1975 | 0.4692 |  | extracted core | met |
+| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3448 | 0.1935 | 0.4623 |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient (dB) | 39 to 40.5 | 39.64 |  |  |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient, every corner (dB) | 39 to 40.5 | 39.64 | 39.52 | 39.72 |  | extracted core | met |
-| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 |  |  |  |  | model against extraction | not measured |
-| CMRR at 50 Hz on the model (dB) | at least 90 |  |  |  |  | model against extraction | not measured (stretch) |
-| self-checking bench failures around the model | at most 0 |  |  |  |  | RTL and gate level | not measured |
-| unknown outputs after reset | at most 0 |  |  |  |  | RTL and gate level | not measured |
-| routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  | routed netlist | not measured |
-| worst setup slack, slow and fast corners (ns) | at least 0 |  |  |  |  | routed netlist | not measured |
-| worst hold slack, slow and fast corners (ns) | at least 0 |  |  |  |  | routed netlist | not measured |
+| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.06456 | 0.08062 | 0.08134 |  | model against extraction | met |
+| CMRR at 50 Hz on the model (dB) | at least 90 | 143.3 | 143.6 | 142.9 |  | model against extraction | met (stretch) |
+| self-checking bench failures around the model | at most 0 | 0 |  |  |  | RTL and gate level | met |
+| unknown outputs after reset | at most 0 | 0 |  |  |  | RTL and gate level | met |
+| routing violations after the stock OpenROAD flow | at most 0 | 0 |  |  |  | routed netlist | met |
+| worst setup slack, slow and fast corners (ns) | at least 0 | 8.531 |  |  |  | routed netlist | met |
+| worst hold slack, slow and fast corners (ns) | at least 0 | 0.1346 |  |  |  | routed netlist | met |
 | distance of the worst switch gate from its rail in the frozen EEG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen ECG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
-| distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
+| distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 |  |  |  |  | extracted core | not measured |
 | distance of the worst switch gate from its rail in the frozen loop-gain runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
-| distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.0007649 | 0.0006451 to 0.0008014 | 0.0001498 |  | extracted core | met |
-| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.936 | 1.899 | 4.208 |  | extracted core | met |
-| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01336 | 0.00979 | 0.01993 |  | extracted core | met |
-| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 2.858 | 0.1475 | 2.074 |  | extracted core | met |
-| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.8198 to 10.45; ss_cold temp=70 0.08441 to 14.39 | extracted core | met |
-| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4567 to 3.267; ss_cold temp=70 0.6697 to 2.895 | extracted core | met |
-| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1709 to 11.15; ss_cold temp=70 0.2227 to 10.05 | extracted core | met |
-| EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4857 to 0.6394 | extracted core | met |
-| ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.04538 to 0.05959 | extracted core | met |
+| distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.0007649 | 0.0006232 to 0.0009793 | 0.0001498 |  | extracted core | met |
+| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.935 | 1.899 | 4.209 |  | extracted core | met |
+| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.0123 | 0.01106 | 0.01938 |  | extracted core | met |
+| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 1.817 | 0.1008 | 3.17 |  | extracted core | met |
+| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.03821 to 25.22; ss_cold range_level=1 temp=70 1.024 to 39.83 | extracted core | unmet |
+| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.7766 to 8.914; ss_cold temp=70 0.08454 to 11.51 | extracted core | met |
+| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4446 to 3.319; ss_cold temp=70 0.6706 to 2.945 | extracted core | met |
+| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1799 to 8.175; ss_cold temp=70 0.01061 to 7.546 | extracted core | met |
+| EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4805 to 0.63 | extracted core | met |
+| ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.04426 to 0.05858 | extracted core | met |
 | input-referred noise density of the extracted core at 10 kHz, choppers frozen, 10 kohm sources included (nV/rtHz) | at most 78 | 52.23 | 50.82 | 56.27 |  | extraction | met |
 <!-- end of results -->
 
-That run predates the model, the synthesised control logic and its flow, so their rows read
-"not measured" there. Their figures, each with its run, are in doc/datasheet.rst ("Figures").
+The offset rows run both ranges: the locked offset row, with its converter, ripple and release
+rows, in EEG, and the ECG row beside them. In that run the noise estimate stopped at ss_cold on
+an overflow in its own code, so the noise rows read "not measured"; the code is fixed, and on
+the same run's files it gives 0.530, 0.517 and 0.570 uVrms at tt, ss_cold and ff_hot
+(doc/failures/noise_power_law_overflow.rst). The ECG offset row is unmet and open in
+`signoff/pending`: four ECG runs ended far from the servo's operating point
+(doc/blocks/servo.rst, "Measured"). The tree after that commit adds the noise fix, the KLU
+solver for the chopped runs and a shorter release run in the offset bench, and was not run
+whole.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
