@@ -93,6 +93,12 @@ the same run's files it gives 0.530, 0.517 and 0.570 uVrms at tt, ss_cold and ff
 solver for the chopped runs and a shorter release run in the offset bench, and was not run
 whole.
 
+That whole `.ci/run` took about 139 minutes on this machine's 8 cores (sign-off spec 5450 s,
+planted faults 2802 s), against a budget of 60. The offset bench cost most: its 40 runs (EEG
+and ECG, ten samples at 0 and 70 C each) took about 400 run-minutes of the spec's roughly 700,
+then the chopped bench (94) and the model bench (91). The KLU solver is meant to take about a
+quarter off the chopped runs; that saving is measured on single runs only.
+
 ![EEG response at tt](doc/plots/response_eeg.png)
 
 ## Ports
