@@ -24,8 +24,11 @@ Ports
      - 1.62 to 1.98 V
    * - inp, inn
      - analog in
-     - electrode inputs, capacitively coupled; the benches drive each through 10 kohm, with
-       the common mode at vdd/2
+     - electrode inputs, capacitively coupled; the benches drive each through 10 kohm, and
+       the rows are met with the electrodes' common mode static at vdd/2. A large 50 Hz common
+       mode reaches the OTA gates through Cin and lowers the gain: 0.5 V at tt and 0.3 V at
+       ss_cold lowered the 40 Hz gain by more than the gain row allows (see "What is not
+       verified")
    * - outp, outn
      - analog out
      - differential output, common mode at vdd/2, for 2 pF of converter sampling capacitance
@@ -165,7 +168,9 @@ model_gain row). It carries what the transistor benches are too slow for.
    Input-referred spectrum of a ten-second model run in the ECG range at tt with 0.5 V of 50 Hz
    common mode, drawn by ``doc/plots/model_plots.py`` from the data of the model bench's tt run
    of 2026-12-24 (commit 7ae42ed with the model files, before dilvox_ctrl was synthesised). At
-   the model's CMRR of about 143 dB the 50 Hz line stays under the noise.
+   the model's CMRR of about 143 dB the 50 Hz line stays under the noise. The spectrum shows the
+   model, which leaves out every nonlinearity (doc/model.rst), and so the gain loss that 0.5 V
+   of common mode causes on transistors (see "What is not verified").
 
 .. figure:: plots/model_step_ecg.png
 
@@ -253,6 +258,13 @@ What is not verified
 
 - Noise in the chopped circuit is an estimate from frozen .noise runs, since ngspice has no
   periodic noise analysis and its devices are silent in transient.
+- The largest input common mode at which the rows hold has not been measured. The rows hold
+  the electrodes' common mode static at vdd/2. Nothing holds the OTA gates' common mode at
+  50 Hz but their gate-bias elements, so a 50 Hz common mode passes through Cin onto the gates.
+  In frozen transient runs of the top level outside CI (core extracted, the rest schematic,
+  10 kohm per input, 2 pF per output, not kept as a bench), 0.5 V of 50 Hz common mode at tt
+  and 0.3 V at ss_cold lowered the 40 Hz gain by more than the gain row's 0.3 dB, and a chopped
+  run at tt with 0.5 V agreed. The project names no working common-mode amplitude.
 - The model's common-mode conversion comes from the transistor run described in doc/model.rst,
   which leaves out what that page lists; its CMRR row is a stretch row and gates nothing.
 - The transistor benches simulate the hand-written cell netlist of dilvox_ctrl, not the routed

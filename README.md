@@ -106,7 +106,7 @@ quarter off the chopped runs; that saving is measured on single runs only.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | analog in | electrode inputs, each through 10 kohm on the bench, common mode at vdd/2 |
+| inp, inn | analog in | electrode inputs, each through 10 kohm on the bench; the rows are met with the electrodes' common mode static at vdd/2. A large 50 Hz common mode reaches the OTA gates through Cin and lowers the gain: 0.5 V at tt and 0.3 V at ss_cold lowered the 40 Hz gain by more than the gain row allows |
 | outp, outn | analog out | differential output, common mode at vdd/2, 2 pF load each |
 | clk | digital in | 10 kHz chopper clock, 50% duty |
 | rst | digital in | power-on reset, active high; the circuit releases it on a clk edge |
