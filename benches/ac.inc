@@ -4,6 +4,8 @@
 Vsig sigp cm dc 0 ac 1
 
 .control
+* released.inc picks the operating point of this run's temperature as well as its corner and supply
+alterparam temp_now = $temp
 foreach level 1 0
   alterparam clock_high = $level
   reset

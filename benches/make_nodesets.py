@@ -17,6 +17,13 @@ Where the first pass stops converging short of the corner (earlier cells stopped
 ss, because the servo's nodes carry only leakage), the values are those of the last point
 reached, and the bench falls back to its transient .op from there.
 
+Each corner also gets its points at both ends of the supply and temperature ranges, reached
+from its own point by the same continuation (supply first, then temperature), for the rows
+that run a corner at other supplies and temperatures. A bench picks the corner by the kit's
+oxide thickness parameter sw_tox_lv_corner (thicker at ss, thinner at ff), the supply by vdd
+and the temperature by the parameter temp_now, which a response bench sets from its own
+temperature before its .op; at temp_now's default the corner's own temperature is taken.
+
 The servo chopper's divider holds its count too. Each point is written for both states of its
 last stage (servo_phase 0 and 1): the second is solved from the first with that flop, the
 servo chopper phases and the nodes that they swap turned over."""
@@ -53,6 +60,12 @@ def sign_off_corners():
 
 
 CORNERS = sign_off_corners()
+# the ends of the specification's supply and temperature ranges, and the class boundaries that
+# the nodeset expressions test
+SUPPLIES = (1.62, 1.98)
+TEMPERATURES = (0, 70)
+if sorted({CORNERS[name][4] for name in CORNERS}) != [1.62, 1.8, 1.98]:
+    raise SystemExit("released.inc picks the supply as 1.62, 1.8 or 1.98 V, and the locked corners name others")
 RANGES = ("eeg", "ecg")
 CLOCK_LEVELS = (1, 0)
 SERVO_PHASES = (0, 1)
@@ -222,15 +235,23 @@ def solve(point, start, scratch):
     return found
 
 
-def continuation(corner, range_name, level, start, scratch):
+def continuation(corner, range_name, level, start, scratch, origin=None, target=None):
     """Steps from the typical point to the corner, models and supply first, then temperature.
-    Returns the last point reached and its solution."""
-    supply, temp = CORNERS[corner][4:]
-    typical_supply, typical_temp = CORNERS["tt"][4:]
-    legs = [lambda share: Point(corner, range_name, level, share, typical_supply + share * (supply - typical_supply), typical_temp),
+    With origin and target (supply, temperature), steps within the corner from its own point
+    instead, supply first, then temperature. Returns the last point reached and its solution."""
+    supply, temp = CORNERS[corner][4:] if target is None else target
+    if origin is None:
+        typical_supply, typical_temp = CORNERS["tt"][4:]
+        first = 0.0
+    else:
+        (typical_supply, typical_temp), first = origin, 1.0
+    legs = [lambda share: Point(corner, range_name, level, first + share * (1 - first),
+                                typical_supply + share * (supply - typical_supply), typical_temp),
             lambda share: Point(corner, range_name, level, 1.0, supply, typical_temp + share * (temp - typical_temp))]
     found = start
     for leg in legs:
+        if (leg(0).fraction, leg(0).supply, leg(0).temp) == (leg(1).fraction, leg(1).supply, leg(1).temp):
+            continue
         share, step = 0.0, 0.25
         while share < 1:
             step = min(step, 1 - share)
@@ -267,37 +288,75 @@ def typical(range_name, level, scratch):
     return point, found
 
 
+def ends(corner):
+    """The supply and temperature ends at which a corner gets points of its own, with its own
+    supply and temperature left out."""
+    own = tuple(CORNERS[corner][4:])
+    return [(supply, temp) for supply in SUPPLIES for temp in TEMPERATURES if (supply, temp) != own]
+
+
+def place(corner, supply, temp):
+    """The point that a run at this corner, supply class and temperature class takes."""
+    own_supply, own_temp = CORNERS[corner][4:]
+    if supply == own_supply and temp in (None, own_temp):
+        return "own"
+    if temp is None:
+        temp = own_temp if own_temp in TEMPERATURES else TEMPERATURES[0]
+    if supply is None:
+        return "own" if temp == own_temp else (own_supply, temp) if own_supply in SUPPLIES else "own"
+    return (supply, temp)
+
+
 def choice(values):
-    """A nodeset value that picks the run's corner (by vdd), range, clock level and servo phase."""
+    """A nodeset value that picks the run's corner (by sw_tox_lv_corner), supply (by vdd),
+    temperature (by temp_now), range, clock level and servo phase."""
     def either(first, second, condition):
         return first if first == second else f"({condition} ? {second} : {first})"
 
-    def by_phase(corner, range_name, level):
-        low, high = values[corner, range_name, level, 0], values[corner, range_name, level, 1]
+    def by_phase(key, range_name, level):
+        low, high = values[key + (range_name, level, 0)], values[key + (range_name, level, 1)]
         return f"{low:.6g}" if abs(high - low) < 1e-5 else f"(servo_phase > 0.5 ? {high:.6g} : {low:.6g})"
 
-    def pick(corner, range_name):
-        return either(by_phase(corner, range_name, 0), by_phase(corner, range_name, 1), "clock_high > 0.5")
+    def pick(key, range_name):
+        return either(by_phase(key, range_name, 0), by_phase(key, range_name, 1), "clock_high > 0.5")
 
-    def by_range(corner):
-        return either(pick(corner, "eeg"), pick(corner, "ecg"), "range_level > vdd / 2")
+    def by_range(key):
+        return either(pick(key, "eeg"), pick(key, "ecg"), "range_level > vdd / 2")
 
-    typical, slow, fast = by_range("tt"), by_range("ss_cold"), by_range("ff_hot")
+    def by_temp(corner, supply):
+        middle, cold, hot = (by_range((corner, place(corner, supply, temp))) for temp in (None, 0, 70))
+        return either(either(middle, hot, "temp_now > 48.5"), cold, "temp_now < 13.5")
+
+    def by_supply(corner):
+        middle, low, high = (by_temp(corner, supply) for supply in (None, 1.62, 1.98))
+        return either(either(middle, high, "vdd > 1.89"), low, "vdd < 1.71")
+
+    typical, slow, fast = by_supply("tt"), by_supply("ss_cold"), by_supply("ff_hot")
     if typical == slow == fast:
         return f"{{{typical}}}" if "?" in typical else typical
-    return f"{{vdd < 1.71 ? {slow} : vdd > 1.89 ? {fast} : {typical}}}"
+    return f"{{sw_tox_lv_corner > 4.2e-09 ? {slow} : sw_tox_lv_corner < 4.1e-09 ? {fast} : {typical}}}"
 
 
 def main():
+    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
     with tempfile.TemporaryDirectory() as scratch:
-        # two ngspice runs at a time
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        # one ngspice run for each job
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             seeds = [("tt", range_name, level) for range_name in RANGES for level in CLOCK_LEVELS]
-            reached = dict(zip(seeds, pool.map(lambda case: typical(*case[1:], scratch), seeds)))
+            reached = {("tt", "own") + case[1:]: result for case, result in
+                       zip(seeds, pool.map(lambda case: typical(*case[1:], scratch), seeds))}
             cases = [(corner, range_name, level) for corner in CORNERS if corner != "tt"
                      for range_name in RANGES for level in CLOCK_LEVELS]
             for case, result in zip(cases, pool.map(
-                    lambda case: continuation(*case, reached["tt", case[1], case[2]][1], scratch), cases)):
+                    lambda case: continuation(*case, reached["tt", "own", case[1], case[2]][1], scratch), cases)):
+                reached[(case[0], "own") + case[1:]] = result
+            # each corner's points at the ends of the supply and temperature ranges, from its own
+            ends_cases = [(corner, end, range_name, level) for corner in CORNERS for end in ends(corner)
+                          for range_name in RANGES for level in CLOCK_LEVELS]
+            for case, result in zip(ends_cases, pool.map(
+                    lambda case: continuation(case[0], case[2], case[3], reached[case[0], "own", case[2], case[3]][1],
+                                              scratch, origin=tuple(CORNERS[case[0]][4:]), target=case[1]),
+                    ends_cases)):
                 reached[case] = result
             points = {case + (0,): found for case, (_, found) in reached.items()}
             for case, found in zip(reached, pool.map(
@@ -306,12 +365,14 @@ def main():
 
     # The benches simulate the drawn core from its extracted netlist, whose inner nets have other
     # names, so only nets outside it get a nodeset.
-    names = [name for name in points["tt", "eeg", 1, 0] if all(name in found for found in points.values())
+    names = [name for name in points["tt", "own", "eeg", 1, 0] if all(name in found for found in points.values())
              and not name.startswith("xdut.xcore.")]
     lines = ["* Released operating point of the frozen benches, written by benches/make_nodesets.py; do not edit",
-             "* Each value is picked by corner (from vdd), by range_level, by clock_high and by servo_phase,",
-             "* the state of the servo chopper's divider (alterparam servo_phase = 1 selects the other).",
-             ".param servo_phase=0"]
+             "* Each value is picked by corner (from sw_tox_lv_corner), by supply (from vdd), by temperature",
+             "* (from temp_now, which a bench sets with alterparam; its default, 27, takes the corner's own),",
+             "* by range_level, by clock_high and by servo_phase, the state of the servo chopper's divider",
+             "* (alterparam servo_phase = 1 selects the other).",
+             ".param servo_phase=0 temp_now=27"]
     for name in names:
         lines.append(f".nodeset v({name})={choice({case: found[name] for case, found in points.items()})}")
     (HERE / "released.inc").write_text("\n".join(lines) + "\n")
