@@ -90,8 +90,10 @@ the same run's files it gives 0.530, 0.517 and 0.570 uVrms at tt, ss_cold and ff
 (doc/failures/noise_power_law_overflow.rst). The ECG offset row is unmet and open in
 `signoff/pending`: four ECG runs ended far from the servo's operating point
 (doc/blocks/servo.rst, "Measured"). The tree after that commit adds the noise fix, the KLU
-solver for the chopped runs and a shorter release run in the offset bench, and was not run
-whole.
+solver for the chopped runs and a shorter release run in the offset bench; its landing CI on
+e5d24f4 passed in 6091 s, and its figures are not recorded here. The high-pass rows at both
+ends of the supply and temperature ranges came later and are open in `signoff/pending`
+(doc/failures/highpass_supply_temperature.rst).
 
 That whole `.ci/run` took about 139 minutes on this machine's 8 cores (sign-off spec 5450 s,
 planted faults 2802 s), against a budget of 60. The offset bench cost most: its 40 runs (EEG
