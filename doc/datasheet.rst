@@ -59,10 +59,12 @@ Operating conditions
      - Corners run in sign-off
    * - Supply
      - 1.62 to 1.98 V
-     - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot)
+     - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot); the high-pass rows add 1.62 and
+       1.98 V at every corner (open, ``signoff/pending``)
    * - Temperature
      - 0 to 70 C
-     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset rows add 70 C at ss
+     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset rows add 70 C at ss, and the
+       high-pass rows 0 and 70 C at every corner (open)
    * - Process and passives
      - SKY130 corners
      - tt; ss with high resistors and capacitors; ff with low ones
@@ -274,8 +276,11 @@ What is not verified
   not yet placed beside the core.
 - Electrode offsets above 3 mV, the fast-settle mode and a ripple-reduction loop are open
   items (signoff/pending).
-- The frozen benches give no value at the crossing of fast transistors with 1.62 V and 70 C
-  (doc/crossings.rst).
+- The frozen benches gave no value at the crossing of fast transistors with 1.62 V and 70 C
+  in the crossings run (doc/crossings.rst). They now have released points there and
+  converged in single runs, but the crossings run was not repeated.
+- The high-pass corner leaves its window at fast transistors and 0 C and at slow ones and
+  70 C, at the ends of the supply range (doc/failures/highpass_supply_temperature.rst).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 
