@@ -1,4 +1,5 @@
-"""Writes benches/released.inc: python3 benches/make_nodesets.py
+"""Writes benches/released.inc: python3 benches/make_nodesets.py [JOBS], JOBS ngspice runs at a
+time (2 by default)
 
 The frozen benches name the released state with .nodeset, and ngspice keeps a nodeset only
 while its first Newton pass runs. That pass converges only from close to the solution, so we
@@ -296,15 +297,17 @@ def ends(corner):
 
 
 def place(corner, supply, temp):
-    """The point that a run at this corner, supply class and temperature class takes."""
+    """The point that a run at this corner takes, by its supply class (1.62, 1.98, or None
+    between them) and temperature class (0, 70, or None between them). A class between the
+    ends keeps the corner's own supply or temperature."""
     own_supply, own_temp = CORNERS[corner][4:]
-    if supply == own_supply and temp in (None, own_temp):
+    supply = own_supply if supply is None else supply
+    temp = own_temp if temp is None else temp
+    # tt's own 1.8 V has no points at the temperature ends, and at a supply end its own 27 C
+    # takes the cold end's point
+    if (supply, temp) == (own_supply, own_temp) or supply not in SUPPLIES:
         return "own"
-    if temp is None:
-        temp = own_temp if own_temp in TEMPERATURES else TEMPERATURES[0]
-    if supply is None:
-        return "own" if temp == own_temp else (own_supply, temp) if own_supply in SUPPLIES else "own"
-    return (supply, temp)
+    return (supply, temp if temp in TEMPERATURES else TEMPERATURES[0])
 
 
 def choice(values):

@@ -277,10 +277,13 @@ What is not verified
 - Electrode offsets above 3 mV, the fast-settle mode and a ripple-reduction loop are open
   items (signoff/pending).
 - The frozen benches gave no value at the crossing of fast transistors with 1.62 V and 70 C
-  in the crossings run (doc/crossings.rst). They now have released points there and
-  converged in single runs, but the crossings run was not repeated.
+  in the crossings run (doc/crossings.rst). They now have released points there, and the
+  EEG, ECG and loop-gain benches converged at ff, 1.62 V, 70 C (``signoff sim`` on the tree
+  of commit a9852d9, 2026-12-26), but the crossings run was not repeated.
 - The high-pass corner leaves its window at fast transistors and 0 C and at slow ones and
-  70 C, at the ends of the supply range (doc/failures/highpass_supply_temperature.rst).
+  70 C: 0.338 to 0.746 Hz (EEG) and 30.4 to 74.6 mHz (ECG) over every corner at 1.62 and
+  1.98 V and 0 and 70 C (``signoff sim`` on the tree of commit a9852d9, 2026-12-26;
+  doc/failures/highpass_supply_temperature.rst).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 
