@@ -196,7 +196,8 @@ def run(deck, scratch):
 
 
 def seed(range_name, level, scratch):
-    """A starting point for the typical point in one range with clk held at level."""
+    """Two starting points for the typical point in one range with clk held at level: the
+    typical .op with the logic of the released transient, and the transient's last point."""
     point = Point("tt", range_name, level)
     folder, _ = run(point.deck("typical .op and release", SEED.format(level=level * point.supply)), scratch)
     found = voltages(folder / "op.raw")
@@ -205,8 +206,8 @@ def seed(range_name, level, scratch):
     if found["xdut.rsti"] > point.supply / 2:
         raise SystemExit(f"with clk at {level} the transient ended with the synchroniser still in reset; see {folder}")
     if found[DIVIDER_LAST] > point.supply / 2:
-        found = turned(found, point.supply)
-    return found
+        found, released = turned(found, point.supply), turned(released, point.supply)
+    return found, released
 
 
 def turned(found, supply):
@@ -282,10 +283,11 @@ def other_phase(point, found, scratch):
 
 def typical(range_name, level, scratch):
     point = Point("tt", range_name, level)
-    found = solve(point, seed(range_name, level, scratch), scratch)
-    if found is None:
-        raise SystemExit(f"{point} did not converge from its seed")
-    return point, found
+    for start in seed(range_name, level, scratch):
+        found = solve(point, start, scratch)
+        if found is not None:
+            return point, found
+    raise SystemExit(f"{point} did not converge from its seed")
 
 
 def ends(corner):

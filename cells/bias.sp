@@ -22,8 +22,9 @@ Xsrc_ota2 ip_ota2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2
 Xsrc_cmfb1 ip_cmfb1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xsrc_cmfb2 ip_cmfb2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xsrc_int ip_int pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* servo source, about 96 nA: its value centres the high-pass corner over the corners
-Xsrc_srv ip_srv pref vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=8 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* servo source, a copy of the reference like the other sources (80 nA at tt); a 3.5 um finger
+* against the reference's 4 um ones gave 1.2 times the current at 0 C and 1.06 times at 70 C
+Xsrc_srv ip_srv pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * input common mode, about 0.4 V
 * An lvt diode at 50 nA tracks the slow corner's higher pair threshold in the safe direction.

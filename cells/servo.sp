@@ -5,19 +5,25 @@
 * pfet bias from in_srv, 4 units of 25 nA
 Xpb in_srv in_srv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* core tail chain from ip_srv, 100 nA / 14 / 10 / 10 = 71 pA
+* core tail chain from ip_srv, 80 nA / 12 / 11 / 10 = 61 pA (tt)
 * Unit devices (w=2 l=8) throughout, so gm_s follows the bias current and the
-* ratios, not a threshold voltage. The long channel keeps the drain-voltage
-* error of each step small. The diodes are m= copies of the unit, because the
+* ratios, not a threshold voltage. The diodes are m= copies of the unit, because the
 * kit scales its corner threshold shift with a device's total width, and a
 * multi-finger diode drifted 1.45 times against its single-finger mirror over
 * the corners. mult= gives the copies the mismatch of that many units.
-Xnb ip_srv ip_srv vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14 mult=14
-Xn1 p1 ip_srv vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
+* The nfet steps are cascoded by stacked diodes, which hold each output's lower drain at
+* its diode's voltage: uncascoded, an output one pfet diode below vdd gained about 3.5 %
+* from 1.62 to 1.98 V, and the chain 9.7 %.
+Xnbc ip_srv ip_srv nbm vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 mult=12
+Xnb nbm nbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12 mult=12
+Xn1 n1m nbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn1c p1 ip_srv n1m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11
 Xp1u n2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
-Xn2u p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn2c n2 n2 n2m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
+Xn2 n2m n2m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
+Xn2u n2um n2m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn2uc p2 n2 n2um vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp2_tail ctail p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -56,26 +62,38 @@ Xgout_4 dn sph2 ep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * current divider, 10 (rng = 0) or 100 (rng = 1)
 * Common-gate ladder of w=1 l=20 units. Its terminals (dump and the virtual
 * grounds) sit at about the same voltage, so the split follows the W/L ratios
-* in either current direction.
+* in either current direction. Every branch is made of single-finger units (m=
+* copies and series stacks), as the chain's diodes are: with a 9 um shunt against
+* the 1 um signal branch, the kit's width-scaled corner shift moved the split by
+* 0.93 to 1.08 between ss and ff. The shunts' drain areas are those of the shared
+* diffusions of a drawn multi-finger device.
 * At 70 C the junction leakage of the virtual grounds and of the 1/100 chain
 * flows through that chain, and near its saturation current the chain turns the
 * amplifier offset and its own mismatch into a servo null of several mV in ECG
 * (doc/failures/servo_null.rst). So the chain is drawn as one stack with
 * uncontacted diffusions between its gates (w x 0.28 um each, half given to each
 * side below), and Xecg5 shares its virtual-ground diffusion with Xeeg.
-Xsh0_p ep vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
+Xsh0_p ep vgd dump vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.161 as=0.161 pd=1.43 ps=1.43 m=9 mult=9
 Xeeg_p ep geeg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xser_p ep gecg n1_p vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-Xsh1_p n1_p vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xser_p ep gecg n1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.145 as=0.29 pd=1.29 ps=2.58 m=2 mult=2
+Xsh1a_p n1_p vgd s1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.058 as=0.14 pd=0.46 ps=0.28 m=9 mult=9
+Xsh1b_p s1_p vgd s2_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28 m=9 mult=9
+Xsh1c_p s2_p vgd s3_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28 m=9 mult=9
+Xsh1d_p s3_p vgd s4_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28 m=9 mult=9
+Xsh1e_p s4_p vgd dump vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.058 pd=0.28 ps=0.46 m=9 mult=9
 Xecg1_p n1_p gecg c1_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.14 pd=2.58 ps=0.28
 Xecg2_p c1_p gecg c2_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
 Xecg3_p c2_p gecg c3_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
 Xecg4_p c3_p gecg c4_p vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
 Xecg5_p c4_p gecg vgp vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0 pd=0.28 ps=0
-Xsh0_n en vgd dump vss sky130_fd_pr__nfet_01v8 w=9 l=20 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
+Xsh0_n en vgd dump vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.161 as=0.161 pd=1.43 ps=1.43 m=9 mult=9
 Xeeg_n en geeg vgn vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xser_n en gecg n1_n vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-Xsh1_n n1_n vgd dump vss sky130_fd_pr__nfet_01v8 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+Xser_n en gecg n1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.145 as=0.29 pd=1.29 ps=2.58 m=2 mult=2
+Xsh1a_n n1_n vgd s1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.058 as=0.14 pd=0.46 ps=0.28 m=9 mult=9
+Xsh1b_n s1_n vgd s2_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28 m=9 mult=9
+Xsh1c_n s2_n vgd s3_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28 m=9 mult=9
+Xsh1d_n s3_n vgd s4_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28 m=9 mult=9
+Xsh1e_n s4_n vgd dump vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.058 pd=0.28 ps=0.46 m=9 mult=9
 Xecg1_n n1_n gecg c1_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.14 pd=2.58 ps=0.28
 Xecg2_n c1_n gecg c2_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
 Xecg3_n c2_n gecg c3_n vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.14 as=0.14 pd=0.28 ps=0.28
