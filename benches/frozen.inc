@@ -10,7 +10,8 @@ Vrange range 0 {range_level}
 
 * With the clock held the reset synchroniser is bistable, and ngspice keeps .nodeset only
 * while its first Newton pass runs. released.inc names the released operating point of each
-* corner, range and clock level, and the first pass gets enough iterations to converge from it.
+* corner, at its own supply and temperature and at both ends of both ranges, for each range and
+* clock level, and the first pass gets enough iterations to converge from it.
 .include released.inc
 .option itl1=5000
 

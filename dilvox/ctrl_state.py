@@ -48,7 +48,7 @@ FIRST_FREE_PERIOD = 4
 # the kit cells' pass devices in flops, which float in a frozen .op
 PASS_DEVICE = "sky130_fd_pr__special_nfet_01v8"
 
-# supply thresholds between the corners, as benches/released.inc
+# supply thresholds between the corners' supplies; the logic's levels follow the supply alone
 LOW_SUPPLY, HIGH_SUPPLY = 1.71, 1.89
 
 PORTS = ("clk", "rst", "range", "ph1", "ph1b", "ph2", "ph2b", "rsti", "rstib", "rng", "rngb",

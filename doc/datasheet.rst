@@ -59,10 +59,12 @@ Operating conditions
      - Corners run in sign-off
    * - Supply
      - 1.62 to 1.98 V
-     - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot)
+     - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot); the high-pass rows add 1.62 and
+       1.98 V at every corner
    * - Temperature
      - 0 to 70 C
-     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset rows add 70 C at ss
+     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset rows add 70 C at ss, and the
+       high-pass rows 0 and 70 C at every corner
    * - Process and passives
      - SKY130 corners
      - tt; ss with high resistors and capacitors; ff with low ones
@@ -112,7 +114,7 @@ bench prints the residual once the 40 Hz tone is fitted out, peak-to-peak near t
 peaks (``residual_peak_pct``, 19.8 % of the amplitude, which spans the steps at both peaks)
 and near its zero crossings (``residual_zero_pct``, 1.9 %).
 
-A Gm-C servo integrates the differential output. Its Gm is a 71 pA pfet pair, chopped at clk/32
+A Gm-C servo integrates the differential output. Its Gm is a 61 pA pfet pair, chopped at clk/32
 so that its offset averages out on the integrating capacitors, whose current is divided by 10
 (EEG) or 100 (ECG) into an active integrator with 50 pF per side. Its divider and integrator
 are drawn to keep junction leakage off the 1/100 branch, which at 70 C would otherwise turn the

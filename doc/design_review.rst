@@ -304,3 +304,23 @@ The reviewer also noted that a chopped integrator amplifier leaves its offset on
 servo output as a square wave, which the 50-cycle window does not average to zero. That
 applied to the dropped proposal only.
 
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Finding 17's crossings never ran fast transistors at 0 C or slow ones at 70 C,
+       where the corner left its window.
+     - high
+     - Unit-matched servo source, chain and divider; EEG met, ECG open
+       (doc/failures/highpass_supply_temperature.rst).
+     - ``hp_eeg_supply_temp``, ``hp_ecg_supply_temp``.

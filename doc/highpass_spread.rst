@@ -1,107 +1,82 @@
 High-pass corner spread
 =======================
 
-The high-pass corner is (gm_s/Cs)(Chp + Ctot gm_aux/gm1)/(2 pi Cfb). We split it into terms
-that can each be read from one frozen operating point, and the corner is their product:
+The high-pass corner is (gm_s/Cs)(Chp + Ctot gm_aux/gm1)/(2 pi Cfb). Its terms move with
+process, supply and temperature:
 
-* the servo core current I (one side of the Gm pair), which the servo's mirror chain makes
-  from ip_srv;
-* gm/I of the Gm pair, which at a fixed current falls with temperature as 1/UT;
-* 1/Cs, set by the MIM density;
-* the divider's effective ratio div, the part of the pair's signal current that reaches the
-  integrator (nominally 1/10 in EEG and 1/100 in ECG);
-* K = (Chp + Ctot gm_aux/gm1)/Cfb, about 1.36.
+* the servo core current, which the servo's mirror chain makes from ip_srv, a copy of the
+  bias block's 100 nA reference;
+* gm/I of the Gm pair, which at a fixed current falls with temperature as 1/UT, by 18 %
+  from 0 to 70 C;
+* 1/Cs, set by the MIM density (1.778 to 2.231 fF/um2 between the cap-low and cap-high
+  corners);
+* the divider's effective ratio, nominally 1/10 in EEG and 1/100 in ECG;
+* K = (Chp + Ctot gm_aux/gm1)/Cfb, about 1.36, which rises with the supply through the
+  auxiliary pair's degeneration.
 
-The plan expects gm/I and 1/Cs to cancel at the locked corners (cold with capacitors high,
-hot with capacitors low) and to add at the crossings, and the measured products below show
-exactly that (0.971 and 0.997 at the locked corners, 1.220 and 0.793 at the crossings). The
-spread that is left comes from the servo's current and its divider.
+The window (0.35 to 0.65 Hz in EEG, 35 to 65 mHz in ECG) allows a spread of 1.86 times over
+every corner, supply, temperature and mismatch sample.
 
-How the terms were measured
----------------------------
+What is held and what is not
+----------------------------
 
-Each figure comes from one frozen operating point and one .ac run of the whole amplifier
-with clk high, EEG range, choppers frozen, gmin at 1e-15, on 2026-12-24. The deck is the
-project's EEG response bench with a few prints added (scratch copy, not a project bench),
-with the cells as committed together with this note and the servo as it stood in the work
-tree that day (Gm chopped at clk/32). T_s = gm_s/Cs is read as |v(vsp,vsn)/v(outp,outn)|
-times 2 pi f at 10 Hz, K as 2 pi f_hp/T_s, I and gm from the Gm pair device Xcore_p, Cs from
-the kit's MIM parameters, and div as T_s Cs/gm. The crossing ff at 70 C and 1.62 V falls into
-a false state from the nodesets of the released set for 1.62 V (the servo's Gm current reads
-0.3 fA), so it was run from the typical nodesets.
+The servo core current is held over supply and temperature: ip_srv is a copy of the
+reference with the same 4 um fingers, and each nfet step of the chain is cascoded by a
+stacked diode pair. At tt the core current is 57.9 to 63.5 pA over 1.62 to 1.98 V and 0 to
+70 C, and 56.5 to 65.1 pA over every corner and end. Every ratio of the chain and of the divider is one of like single-finger units, so
+the kit's corner threshold shift, which scales with a device's total width, cancels in it.
+Between ss and ff at one supply and temperature the corner then moves by the MIM density
+and little else (0.87 and 1.14 times tt at 0 C and 1.62 V, against 0.90 and 1.12 for the
+MIM density alone).
 
-Shares, EEG range
------------------
+What is not held is gm/I. The core current is not made to rise with absolute temperature:
+the bench current is fixed, a current of delta-Vgs over a resistor would add the
+resistor's corner to the MIM density's (ss pairs high resistors with high capacitors), and
+a self-biased reference is not part of a bias distribution from the bench current. At the
+locked corners gm/I and the MIM density cancel (cold with capacitors high, hot with
+capacitors low). At one process the corner falls by 21 to 22 % (EEG) and 25 to 27 % (ECG)
+from 0 to 70 C, and rises by 5 to 8 % from 1.62 to 1.98 V, of which 4 to 5 % is the core
+current (the bias source's drain sits at ip_srv, about 1.0 V, while its reference's
+follows vdd) and the rest K. Why the ECG corner falls about 5 % further than the EEG corner
+was not read on this servo; a reading of the terms on an earlier servo put a 6 % fall of K
+in ECG at 70 C on the OTA gates' bias elements (0.6 Tohm there).
 
-Each share is the term at that corner divided by the same term at tt.
+Measured
+--------
 
-==================================  =====  =====  =====  =========  =====  =====  ==========
-Corner                              I      gm/I   1/Cs   gm/I x     div    K      hp_eeg
-                                                         1/Cs                     (Hz)
-==================================  =====  =====  =====  =========  =====  =====  ==========
-tt (1.8 V, 27 C)                    1      1      1      1          1      1      0.502
-ss_cold (1.62 V, 0 C, cap high)     0.818  1.084  0.895  0.971      0.892  1.014  0.361
-ff_hot (1.98 V, 70 C, cap low)      1.185  0.886  1.126  0.997      1.095  0.960  0.624
-ss, 1.62 V, 0 C, res/cap low        0.818  1.084  1.126  1.220      0.892  1.024  0.458
-ff, 1.98 V, 70 C, res/cap high      1.185  0.886  0.895  0.793      1.095  0.954  0.493
-ff, 1.62 V, 70 C, res/cap low       1.091  0.886  1.126  0.998      1.105  0.932  0.563
-==================================  =====  =====  =====  =========  =====  =====  ==========
+Runs: ``signoff sim signoff/dilvox.toml ac_eeg`` (and ``ac_ecg``) ``--corner
+tt,ss_cold,ff_hot --samples 0 --at vdd=1.62,1.98 --at temp=0,70``, the same without
+``--at``, and ``--corner ff_hot --samples 10``, on the circuit of commit 5fe1dee
+(extracted core, the rest schematic, 2026-12-26). Each run reads the corner 3 dB below the
+10 Hz gain of a frozen .ac run; both frozen phases agree to 0.06 %.
 
-At tt the terms are I = 39.3 pA, gm = 1.19 nS, Cs = 50.0 pF, div = 0.0978 and K = 1.36. The
-product of the shares reproduces the measured corner to within 0.1 % in every row. The
-spread over the six runs is 0.361 to 0.624 Hz, 1.73 times, against the 1.86 times that the
-window allows and the 1.6 times that the plan aims at. The ECG range gives 0.0351 to
-0.0587 Hz (1.67 times) in the same runs.
+=========================  ===========  ==========  ==========  ==========  ==========
+EEG corner (Hz)            own corner   0 C         0 C         70 C        70 C
+                                        1.62 V      1.98 V      1.62 V      1.98 V
+=========================  ===========  ==========  ==========  ==========  ==========
+tt (R, C typical)          0.486        0.520       0.560       0.407       0.432
+ss (R, C high)             0.453        0.453       0.489       0.358       0.381
+ff (R, C low)              0.490        0.595       0.640       0.463       0.490
+ff_hot, samples 1 to 10    0.446 to 0.556
+=========================  ===========  ==========  ==========  ==========  ==========
 
-Where the spread comes from
----------------------------
+=========================  ===========  ==========  ==========  ==========  ==========
+ECG corner (mHz)           own corner   0 C         0 C         70 C        70 C
+                                        1.62 V      1.98 V      1.62 V      1.98 V
+=========================  ===========  ==========  ==========  ==========  ==========
+tt (R, C typical)          48.2         51.3        55.3        37.8        39.8
+ss (R, C high)             44.6         44.6        48.3        33.4        35.2
+ff (R, C low)              45.0         58.8        63.2        42.7        45.0
+ff_hot, samples 1 to 10    39.6 to 53.2
+=========================  ===========  ==========  ==========  ==========  ==========
 
-* The servo current moved by 1.45 times between ss_cold and ff_hot. ip_srv from the bias
-  block moves by only 0.97 to 1.03. The rest was the servo's mirror chain, whose diodes were
-  multi-finger devices (nf=14 and nf=10) mirrored into single fingers. The kit scales its
-  corner threshold shift with the total width, so the ratios drift at ss and ff. With the
-  three diodes built as m= copies of the w=2 l=8 unit (a scratch copy of the servo), the
-  current moves by only 0.91 to 1.08 and the six runs give 0.403 to 0.576 Hz (1.43 times).
-  The servo now has those diodes (see below).
-* The divider's effective ratio moves by 1.23 times (0.0873 to 0.107). It was not traced
-  further. It belongs to the servo, as does the current chain.
-* K moves the other way. The auxiliary pair's triode degeneration has its highest
-  gm_aux/gm1 at ss_cold, so K is 1.379 there and 1.306 at ff_hot, which takes about 5 % off
-  the spread. At 70 C in ECG the gate bias element (0.6 Tohm there) lowers K by a further 6 %.
-* The corner was centred by setting ip_srv to about 96 nA (w=7 in place of 8) in the bias block, so that the
-  geometric mean of the EEG extremes sits at the window's geometric centre (0.477 Hz).
+The own corner of ss_cold is its 0 C, 1.62 V cell, and that of ff_hot its 70 C, 1.98 V
+cell. The EEG corner spreads by 1.79 times (0.358 to 0.640 Hz), inside the window by 2.2 %
+at the bottom and 1.5 % at the top. The ECG corner spreads by 1.90 times, more than the
+window allows, and misses 35 mHz at ss, 70 C and 1.62 V (33.4 mHz); this is open in
+``signoff/pending`` (``hp_ecg_supply_temp``), with its attempts in
+``doc/failures/highpass_supply_temperature.rst``. The mismatch samples at ff_hot lie in the
+middle of both windows, since ff_hot sits where temperature and MIM density cancel.
 
-Mismatch at ff_hot
-------------------
-
-Ten fixed-seed mismatch samples (seeds 1 to 10) at ff_hot in EEG, same deck and date:
-
-====================================  ===============  ===============  ==============
-Servo                                 hp_eeg (Hz)      T_s spread       K
-====================================  ===============  ===============  ==============
-as in the work tree                   0.579 to 0.672   2.77 to 3.18     1.303 to 1.417
-mirror diodes as unit copies          0.500 to 0.630   2.41 to 2.91     1.305 to 1.410
-====================================  ===============  ===============  ==============
-
-Every sample's operating point converged. With the servo as it stands, three samples lie
-above 0.65 Hz, so hp_eeg_mismatch is not met. With unit mirror diodes every sample is inside
-the window. The sample spread of T_s (about +-8 %) is the servo's mirror chain at pA. K is
-tight except in seed 9 (1.417), where the frozen servo output sits far out to cancel the
-OTA's offset through the auxiliary pair.
-
-With unit mirror diodes
------------------------
-
-The servo's three mirror diodes are now m= copies of the w=2 l=8 unit, with mult= so that
-each copy set carries the mismatch of that many units. The project's own benches then give
-(``signoff sim signoff/dilvox.toml ac_eeg ac_ecg --samples 10``, schematic, 2026-12-24):
-
-=========================  ==========  ==========  ==========  ===============================
-Row                        tt          ss_cold     ff_hot      ff_hot, samples 1 to 10
-=========================  ==========  ==========  ==========  ===============================
-hp_eeg (0.35 to 0.65 Hz)   0.500       0.404       0.573       0.494 to 0.625
-hp_ecg (35 to 65 mHz)      49.3        39.4        53.2        43.6 to 57.0
-=========================  ==========  ==========  ==========  ===============================
-
-Over the locked corners the EEG corner spreads by 1.42 times, and every mismatch sample
-lies inside the window. The crossings are in doc/crossings.rst.
+The chain ratios (12, 11, 10) centre the EEG extremes on the window's geometric centre
+(0.477 Hz). The ECG extremes cannot both be brought inside by centring.

@@ -14,11 +14,15 @@ Design
 
 A pS transconductance cannot come from a plain pair without pA currents at
 the integrator nodes, so we split it into three parts: a weak-inversion pfet
-pair at a 71 pA tail, a current divider of 10 or 100, and an active integrator.
+pair at a 61 pA tail, a current divider of 10 or 100, and an active integrator.
 In weak inversion gm_s = It / (2 n UT D), which depends on the bias current, the
-mirror ratios and the divider ratio D, and not on a threshold voltage. We keep
-the tail current fixed over temperature on purpose. gm_s then falls by about a
-fifth from 0 to 70 C, which tracks the MIM density of Cs at the locked corners.
+mirror ratios and the divider ratio D, and not on a threshold voltage. The tail
+current is held fixed over supply and temperature (within 5 % at tt), and every
+ratio is one of like single-finger units, so that the kit's corner shifts cancel.
+gm_s still falls by about a fifth from 0 to 70 C, as 1/UT. At the locked corners
+that fall tracks the MIM density of Cs; at one process it does not, and the
+corner's spread over the ends of the supply and temperature ranges is in
+``doc/highpass_spread.rst``.
 
 In chopped operation the servo settles where the mean output equals its own
 null, and the residual offset is that null over the gain of 100. In the first
@@ -63,8 +67,13 @@ small. W/L stays at 8, which keeps ``|Vgs|`` low enough for the tail at 1.62 V.
 The bulk goes to the tail node. With the bulk at vdd the body effect lifted the
 tail node to within 0.1 V of vdd at 1.62 V.
 
-The tail is made from ip_srv by unit mirrors (w=2 l=8 fingers): 100 nA / 14 /
-10 / 10. The long channels keep the drain-voltage error of each step small.
+The tail is made from ip_srv by unit mirrors (w=2 l=8 fingers): 80 nA / 12 /
+11 / 10 at tt. Each nfet step is cascoded by a stacked diode pair, which holds the
+lower drain of its output at the diode's own voltage; uncascoded, an nfet output
+one pfet diode below vdd gained about 3.5 % from 1.62 to 1.98 V, and the chain
+9.7 %. ip_srv comes from a source of the bias block with the same 4 um fingers as
+its reference. With 3.5 um fingers it gave 1.2 times the reference current at
+0 C and 1.06 times at 70 C, which took another 10 % off gm_s at 70 C.
 
 Divider
 ~~~~~~~
@@ -75,10 +84,14 @@ direction, as long as its terminals (the dump node and the two virtual
 grounds) sit at about the same voltage. Each input node (ep, en) sends 9 units
 to dump and 1 unit to its virtual ground for rng = 0. For rng = 1 the 1-unit
 branch is switched off and a second section (2 units in series, then 1.8
-units to dump and 0.2 units to the virtual ground) gives 1/100. Range select
+units to dump and 0.2 units to the virtual ground) gives 1/100. Every branch is
+made of single-finger units: the 9-unit shunt is nine copies, and the 1.8-unit
+shunt five series stages of nine copies. With a 9 um device against the 1 um
+branch, the kit's corner threshold shift, which scales with a device's total
+width, moved the split by 0.93 to 1.08 between ss and ff. Range select
 switches the ladder gates between vgd and vss, so no switch sits in the
 signal path. The gate switches have long channels, because vgd is held by only
-71 pA.
+61 pA.
 
 vgd is set by a replica diode that sits on the dump node and carries one tail
 copy. The ladder then saturates at about 1/8 of the tail current, which bounds
@@ -159,12 +172,12 @@ sph1b, sph2b        their complements, for the transmission gates
 cmn_out, cmn_in     integrator CMFB output and load gates, one net above
 cml_out, cml_in     Gm output loop output and load gates, one net above
 in_srv              100 nA sunk by the bias block, supplied by a pfet diode
-ip_srv              100 nA sourced by the bias block into an nfet diode
+ip_srv              80 nA (tt) sourced by the bias block into two stacked nfet diodes
 ==================  ==========================================================
 
-The block draws 100 nA from ip_srv and about 380 nA from vdd (including the
-100 nA through the in_srv diode), 0.48 uA in total. The in_srv node sits 0.86
-to 1.01 V below vdd and ip_srv at 0.39 to 0.49 V.
+The block draws 80 nA from ip_srv and about 380 nA from vdd (including the
+100 nA through the in_srv diode). The in_srv node sits 0.86 to 1.01 V below vdd
+and ip_srv at about 1.0 V (tt, EEG response run of the mended servo, 2026-12-26).
 
 Main devices
 ------------
@@ -172,12 +185,12 @@ Main devices
 =======================  =========================================  ==================================================
 Device                   Size                                       Reason
 =======================  =========================================  ==================================================
-Xnb, Xn1, Xp1, Xn2, ...  unit w=2 l=8 fingers                       100 nA / 14 / 10 / 10 = 71 pA by ratios only
+Xnb, Xn1, Xp1, Xn2, ...  unit w=2 l=8 fingers, nfet steps cascoded  80 nA / 12 / 11 / 10 = 61 pA by ratios only
 Xgin_*                   nfet and pfet w=0.42 l=0.15                input chopper, transmission gates
 Xgout_*                  nfet_01v8 w=0.42 l=0.15                    output chopper near the dump level
 Xcore_p, Xcore_n         pfet_01v8 w=16 l=2 nf=2, bulk on tail      small gate charge, ``|Vgs|`` low for the tail
 Xload_p, Xload_n         nfet_01v8 w=40 l=20 nf=4                   Gm loads, inside the chopper
-Xsh0, Xeeg, Xser, ...    nfet_01v8 ladder, w=1 l=20 units           divider of 10 or 100 by W/L ratios
+Xsh0, Xeeg, Xser, ...    nfet_01v8 ladder, single w=1 l=20 units    divider of 10 or 100 by W/L ratios
 Xrep                     nfet_01v8 w=16 l=4 nf=4 on dump            ladder limit near 1/8 of the tail
 Xdump                    nfet_01v8 w=8 l=2 nf=4                     dump level near 0.4 V at 25 nA
 Xcma_*, Xcmb_*           pfet_01v8 w=2 l=4, 0.7 nA tails            Gm output CM loop

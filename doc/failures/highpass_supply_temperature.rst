@@ -1,0 +1,53 @@
+High-pass corner at the ends of the supply and temperature ranges
+===================================================================
+
+Symptom
+  The high-pass corner left its window at fast transistors and 0 C and at slow transistors
+  and 70 C: 0.746 Hz (EEG) and 74.6 mHz (ECG) at ff, 0 C, 1.98 V, and 0.338 Hz and 30.4 mHz
+  at ss, 70 C, 1.62 V. At one process and temperature it rose by about 16 % from 1.62 to
+  1.98 V. The rows ran only at the locked corners, where the servo's 1/UT fall of gm_s and
+  the MIM density cancel.
+
+  Runs: ``signoff sim signoff/dilvox.toml ac_eeg`` (and ``ac_ecg``) ``--corner
+  tt,ss_cold,ff_hot --samples 0 --at vdd=1.62,1.98 --at temp=0,70`` on commit a9852d9,
+  2026-12-26, whose released points first let the frozen benches converge at those ends.
+
+What was measured
+  From the same runs' operating points and the servo's transfer at 10 Hz (a scratch copy of
+  the deck with prints added), at tt:
+
+  * the Gm pair's gm/I fell 18 % from 0 to 70 C (1/UT);
+  * the core current fell 7.5 % from 0 to 70 C and rose 9.7 % from 1.62 to 1.98 V. ip_srv
+    from the bias block was 1.2 times the reference current at 0 C and 1.06 times at 70 C,
+    and each nfet step of the chain gained about 3.5 % from 1.62 to 1.98 V;
+  * at 0 C and 1.62 V, the servo's transfer over its gm moved by 0.83 and 1.21 between ss,
+    tt and ff, of which the MIM density explains 0.90 and 1.12;
+  * K rose about 5.5 % from 1.62 to 1.98 V.
+
+Cause
+  The servo source in the bias block had 3.5 um fingers against the reference's 4 um ones,
+  so the kit's width-dependent threshold made its ratio depend on temperature. The chain's
+  nfet outputs sat one pfet diode below vdd while their diodes sat at one Vgs. The
+  divider's 9-unit shunt was one 9 um device against 1 um branches, so the kit's corner
+  threshold shift, which scales with a device's total width, moved the split by 0.93 to
+  1.08 between ss and ff. These added to the 1/UT fall of gm_s, which the design keeps.
+
+Fix
+  ip_srv is a copy of the reference with its 4 um fingers, the chain's nfet steps are
+  cascoded by stacked diodes, the divider is made of single w=1 units throughout, and the
+  chain ratios (12, 11, 10) centre the EEG corner. The EEG corner then lies within 0.358 to
+  0.640 Hz at every corner and end (doc/highpass_spread.rst), and the EEG row is met.
+
+Attempts on the ECG row
+  1. The fix above (commit 5fe1dee): 33.4 to 63.2 mHz, a spread of 1.90 times against the
+     1.86 that the window allows. It misses 35 mHz at ss, 70 C, 1.62 V (33.4 mHz); every
+     other cell is inside.
+  2. lvt devices for the input step's cascodes, so that ip_srv and with it the bias
+     source's supply dependence fall: 33.4 mHz at ss, 70 C, 1.62 V and 63.3 mHz at ff,
+     0 C, 1.98 V, no change; dropped.
+
+  What is left is the 1/UT fall of gm_s (25 to 27 % in ECG from 0 to 70 C) and 5 to 8 % of
+  supply dependence, of which the bias source's own drain voltage is 4 to 5 %. A core
+  current that rises with absolute temperature would close the row; from a fixed bench
+  current without a resistor, whose corner adds to the MIM density's, none was found.
+  The row stays open in ``signoff/pending``.
