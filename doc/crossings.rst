@@ -17,10 +17,8 @@ ff_hot_low_supply_rc_high      ff       1.62   70 C     high
 The corners are in ``benches/crossings.toml``. The run was ``make crossings``, which is
 ``signoff sim benches/crossings.toml ac_eeg ac_ecg stability startup supply --corner
 ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high --samples 0 -j 4
---out build/crossings``, on the schematic at commit 2d6cf04, 2026-12-24. Nothing was left
-out and every failure is listed. In that commit the loop-gain bench's check of the servo
-divider's state compared with ``>``, which ngspice's ``let`` reads as an output redirection,
-so the check did not run; it compares with ``gt`` since.
+--out build/crossings`` (run with ``-j 2``), on the schematic of commit 5fe1dee,
+2026-12-26. Nothing was left out and every failure is listed.
 
 Results
 -------
@@ -30,36 +28,41 @@ Figure (limit)         ss_cold   ff_hot          ff_hot             ff_hot      
                        rc_low    low_supply      rc_high            low_supply
                                                                     rc_high
 =====================  ========  ==============  =================  ===============  ==========================
-gain_eeg (39.7-40.3)   40.01     no value        40.02              no value         frozen .op, see below
-hp_eeg (0.35-0.65 Hz)  0.511     no value        0.453              no value
-lp_eeg (100-200 Hz)    155.5     no value        128.6              no value
-gain_ecg (39.7-40.3)   40.00     no value        40.00              no value
-hp_ecg (35-65 mHz)     49.8      no value        42.2               no value
-lp_ecg (150-300 Hz)    232.7     no value        192.9              no value
-pm_main (55 deg)       89.9      no value        90.1               no value
-pm_servo (55 deg)      88.6      no value        85.6               no value
-pm_cm (55 deg)         66.5      no value        69.2               no value
-startup_cm (50 mV)     12.1      7.7             6.0                7.7
-startup_dm (50 mV)     6.8e-8    5.4e-7          1.1e-6             2.0e-8
-idd (24 uA)            5.29      5.46            5.72               5.46
+gain_eeg (39.7-40.3)   40.01     40.01           40.00              40.00
+hp_eeg (0.35-0.65 Hz)  0.568     0.461           0.386              0.365
+lp_eeg (100-200 Hz)    155.4     155.2           129.0              126.2
+gain_ecg (39.7-40.3)   40.01     40.00           40.00              40.00
+hp_ecg (35-65 mHz)     56.0      42.2            35.2               33.5             missed, see below
+lp_ecg (150-300 Hz)    232.3     232.1           192.9              188.7
+pm_main (55 deg)       89.9      89.8            90.1               90.1
+pm_servo (55 deg)      88.7      84.4            84.3               84.6
+pm_cm (55 deg)         66.4      65.8            69.2               69.4
+startup_cm (50 mV)     12.0      7.7             6.0                7.7
+startup_dm (50 mV)     3.0e-8    4.5e-8          6.2e-8             4.4e-8
+idd (24 uA)            5.30      void            5.73               void             see below
 =====================  ========  ==============  =================  ===============  ==========================
 
-Every figure that was measured meets its limit. The high-pass corner moves the way
-doc/highpass_spread.rst expects. Slow transistors with low capacitors raise it (0.511 Hz)
-and fast ones with high capacitors lower it (0.453 Hz), and both stay inside the window.
+The frozen benches give values at every crossing: ``benches/released.inc`` holds each
+corner's released point at both ends of the supply and temperature ranges, and picks it by
+the kit's oxide parameter, the supply and the run's temperature.
 
-Frozen benches at ff, 70 C and 1.62 V
--------------------------------------
+The high-pass corner moves the way doc/highpass_spread.rst expects: slow transistors with
+low capacitors at 0 C raise it, fast ones with high capacitors at 70 C lower it. In ECG the
+crossing of fast transistors with high passives, 70 C and 1.62 V reads 33.5 mHz, under the
+35 mHz minimum, for the same cause as the ECG row at the ends of the ranges (the 1/UT fall
+of gm_s and the MIM density adding); it is listed with that row in signoff/pending.
 
-At the two crossings with fast transistors at 1.62 V, the frozen benches give no value. The
-EEG and ECG response runs stop on "the reset synchroniser is not in its released state", and
-the loop-gain run on "the output common mode is more than 0.2 V from vdd/2" (gate common
-mode 369 mV from vcmi). The start-up and supply runs, which start from a supply ramp or from
-a stored chopped state, converge there and meet their limits, so the amplifier itself works
-at these crossings.
+Supply runs at ff, 70 C and 1.62 V
+----------------------------------
 
-The frozen .op starts from ``benches/released.inc``, whose values are chosen by the supply
-alone. At 1.62 V it gives the levels of ss at 0 C, and from those ff at 70 C lands in a
-state with the synchroniser set and the OTA gates far from vcmi. The frozen benches still
-need these nodesets for the synchroniser, which is bistable with the clock held. This is
-listed as ``crossings_frozen_low_supply`` in signoff/pending.
+At the two crossings with fast transistors at 1.62 V and 70 C, the supply run is void: the
+reset synchroniser left its released state at 2.15 ms (rc_low) and 3.25 ms (rc_high) into
+the chopped run, and the bench stopped as it should. The same bench at ff_hot_low_supply
+on commits e5d24f4 and a9852d9, before the servo's mending, ran through (5.46 uA, the
+synchroniser's output at most 0.4 mV). A copy of the rc_low deck that writes the logic's
+nets and ends at 2.3 ms (scratch, not a project bench) flipped at 2.05 ms instead: within the
+0.2 ns time step in which clkp rose, sync1, whose D input is tied low, went to 1.1 V, and
+the synchroniser then set rsti. A flop with its input tied low cannot take a 1, so these
+runs are void. What in the mended servo changes the run's time steps at that edge was not
+traced. The two crossings' supply runs are listed as ``crossings_supply_low_supply`` in
+signoff/pending; start-up ran through at both, from its supply ramp.

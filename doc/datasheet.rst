@@ -276,8 +276,12 @@ What is not verified
   not yet placed beside the core.
 - Electrode offsets above 3 mV, the fast-settle mode and a ripple-reduction loop are open
   items (signoff/pending).
-- The frozen benches give no value at the crossing of fast transistors with 1.62 V and 70 C
-  (doc/crossings.rst).
+- At the crossings of fast transistors with 1.62 V and 70 C the supply run is void (its
+  synchroniser flipped at a clock edge in simulation), and with high passives there the ECG
+  high-pass corner reads 33.5 mHz, under its window (doc/crossings.rst).
+- The ECG high-pass corner misses its window at slow transistors, 70 C and 1.62 V (33.4 mHz);
+  every other corner and end of the supply and temperature ranges meets it
+  (doc/highpass_spread.rst, ``signoff/pending``).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 
