@@ -37,9 +37,13 @@ locked corners gm/I and the MIM density cancel (cold with capacitors high, hot w
 capacitors low). At one process the corner falls by 21 to 22 % (EEG) and 25 to 27 % (ECG)
 from 0 to 70 C, and rises by 5 to 8 % from 1.62 to 1.98 V, of which 4 to 5 % is the core
 current (the bias source's drain sits at ip_srv, about 1.0 V, while its reference's
-follows vdd) and the rest K. Why the ECG corner falls about 5 % further than the EEG corner
-was not read on this servo; a reading of the terms on an earlier servo put a 6 % fall of K
-in ECG at 70 C on the OTA gates' bias elements (0.6 Tohm there).
+follows vdd) and the rest K. The ECG corner falls about 5 % further than the EEG corner, and
+not in the servo: at tt and 1.62 V the servo's transfer at 10 Hz over its Gm's gm is 0.0987
+times the EEG one at both 0 and 70 C, while 2 pi f_hp over that transfer is 1.79 in both
+ranges at 0 C and 1.58 (EEG) against 1.49 (ECG) at 70 C (a scratch copy of the response
+deck with prints added, on the runs named below). Which device of the rest of the loop sets
+it was not traced; a reading on an earlier servo put a 6 % fall of K in ECG at 70 C on the
+OTA gates' bias elements (0.6 Tohm there).
 
 Measured
 --------
