@@ -1,4 +1,5 @@
-"""Writes benches/released.inc: python3 benches/make_nodesets.py
+"""Writes benches/released.inc: python3 benches/make_nodesets.py [JOBS], JOBS ngspice runs at a
+time (2 by default)
 
 The frozen benches name the released state with .nodeset, and ngspice keeps a nodeset only
 while its first Newton pass runs. That pass converges only from close to the solution, so we
@@ -7,8 +8,9 @@ the bench picks its own.
 
 The typical point of each range starts from a typical .op (which, with the clock held, lands
 with the synchroniser set) with the logic taken from the end of a short transient in which
-rst is released. The other corners are reached by continuation. The kit's continuous models
-move from typical to the corner with corner_factor, so corner_factor and vdd are stepped
+rst is released, or, where its first pass fails from there (ECG with clk high), from that
+transient's last point. The other corners are reached by continuation. The kit's continuous
+models move from typical to the corner with corner_factor, so corner_factor and vdd are stepped
 together at 27 C and the temperature is stepped after them, each .op starting from the one
 before. A point counts only if its first Newton pass converged (no fallback notes in its log)
 with the synchroniser released and the output common mode at vdd/2.
