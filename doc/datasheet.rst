@@ -88,6 +88,11 @@ logic and its flow. Its noise rows read "not measured", because the noise estima
 ss_cold on an overflow in its own code; on that run's files the fixed code gives 0.530, 0.517 and
 0.570 uVrms (tt, ss_cold, ff_hot) and an NEF of 6.00 at tt
 (doc/failures/noise_power_law_overflow.rst). The ECG offset row is open (``signoff/pending``).
+That run predates the servo's mending for the high-pass corner's spread (commit 5fe1dee). On
+the mended servo the high-pass corners at every corner and at both ends of the supply and
+temperature ranges are in doc/highpass_spread.rst (EEG met, ECG open), and its loop and
+offset figures, from the bench logs of a later whole run (ddb169b), in the servo's block
+description; that run's noise estimate reads 0.517 to 0.569 uVrms over the three corners.
 
 Operation
 ---------

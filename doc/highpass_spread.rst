@@ -5,14 +5,13 @@ The high-pass corner is (gm_s/Cs)(Chp + Ctot gm_aux/gm1)/(2 pi Cfb). Its terms m
 process, supply and temperature:
 
 * the servo core current, which the servo's mirror chain makes from ip_srv, a copy of the
-  bias block's 100 nA reference;
+  bias block's pfet reference current;
 * gm/I of the Gm pair, which at a fixed current falls with temperature as 1/UT, by 18 %
   from 0 to 70 C;
 * 1/Cs, set by the MIM density (1.778 to 2.231 fF/um2 between the cap-low and cap-high
   corners);
 * the divider's effective ratio, nominally 1/10 in EEG and 1/100 in ECG;
-* K = (Chp + Ctot gm_aux/gm1)/Cfb, about 1.36, which rises with the supply through the
-  auxiliary pair's degeneration.
+* K = (Chp + Ctot gm_aux/gm1)/Cfb, set in the core.
 
 The window (0.35 to 0.65 Hz in EEG, 35 to 65 mHz in ECG) allows a spread of 1.86 times over
 every corner, supply, temperature and mismatch sample.
@@ -20,11 +19,12 @@ every corner, supply, temperature and mismatch sample.
 What is held and what is not
 ----------------------------
 
-The servo core current is held over supply and temperature: ip_srv is a copy of the
+The servo core current moves little with supply and temperature: ip_srv is a copy of the
 reference with the same 4 um fingers, and each nfet step of the chain is cascoded by a
 stacked diode pair. At tt the core current is 57.9 to 63.5 pA over 1.62 to 1.98 V and 0 to
-70 C, and 56.5 to 65.1 pA over every corner and end. Every ratio of the chain and of the divider is one of like single-finger units, so
-the kit's corner threshold shift, which scales with a device's total width, cancels in it.
+70 C, and 56.5 to 65.1 pA over every corner and end. Every ratio of the chain and of the
+divider is one of like single-finger units, so the kit's corner threshold shift, which
+scales with a device's total width, cancels in it.
 Between ss and ff at one supply and temperature the corner then moves by the MIM density
 and little else (0.87 and 1.14 times tt at 0 C and 1.62 V, against 0.90 and 1.12 for the
 MIM density alone).
@@ -37,7 +37,8 @@ locked corners gm/I and the MIM density cancel (cold with capacitors high, hot w
 capacitors low). At one process the corner falls by 21 to 22 % (EEG) and 25 to 27 % (ECG)
 from 0 to 70 C, and rises by 5 to 8 % from 1.62 to 1.98 V, of which 4 to 5 % is the core
 current (the bias source's drain sits at ip_srv, about 1.0 V, while its reference's
-follows vdd) and the rest K. The ECG corner falls about 5 % further than the EEG corner, and
+follows vdd). The rest lies outside the servo's current; before the mending, K rose 5.5 %
+over the same supply step. The ECG corner falls about 5 % further than the EEG corner, and
 not in the servo: at tt and 1.62 V the servo's transfer at 10 Hz over its Gm's gm is 0.0987
 times the EEG one at both 0 and 70 C, while 2 pi f_hp over that transfer is 1.79 in both
 ranges at 0 C and 1.58 (EEG) against 1.49 (ECG) at 70 C (a scratch copy of the response

@@ -208,9 +208,9 @@ Measured
 In the whole amplifier
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Figures of the whole ``.ci/run`` on a clean clone of commit fb378f4,
-2026-12-25 (extracted core, the rest schematic), apart from the Gm output
-loop's gain, which is from runs of the stability bench on the schematic of
+Figures of a whole ``.ci/run`` on a clean clone of commit ddb169b, 2026-12-26
+(extracted core, the rest schematic), read from its bench logs, apart from the Gm
+output loop's gain, which is from runs of the stability bench on the schematic of
 2026-12-24, before the chain and the amplifier pair changed. The loop margins
 hold for both ranges, both clock levels and both states of the servo chopper's
 divider (the Gm output loop's figure is printed as 180 degrees because its
@@ -219,31 +219,24 @@ loop gain never reaches 0 dB).
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss_cold     ff_hot
 =============================================  ==========  ==========  ==========
-pm_servo, servo loop (deg, stability)          89.0        88.6        85.3
+pm_servo, servo loop (deg, stability)          89.0        88.7        84.7
 pm_cm, integrator CMFB (deg, stability)        68.1        70.2        65.8
 Gm output loop, peak loop gain (dB)            -1.0, -1.9  -2.8, -3.4  -0.8, -1.9
   (EEG, ECG; stability, 2026-12-24)
-servo DC gain vs/vout, EEG, ECG (dB)           52.6, 45.7  49.9, 43.9  53.1, 42.4
-servo_hold drift, 3 mV in (uV)                 1.82        0.10        3.17
+servo DC gain vs/vout, EEG, ECG (dB)           51.4, 45.0  49.9, 44.2  51.1, 41.3
+servo_hold drift, 3 mV in (uV)                 2.31        0.16        3.04
 =============================================  ==========  ==========  ==========
 
-The ECG servo's DC gain at ff_hot rose from 35.1 to 42.4 dB with the leakage
-kept off the 1/100 chain. Over the offset samples of the same run (ss, 1.62 V):
+Over the offset samples of the same run (ss, 1.62 V):
 
 ==========================  ==================  ==================
 Offset, input-referred      0 C                 70 C
 ==========================  ==================  ==================
-EEG, ten samples            0.72 to 8.85 uV     0.03 to 11.6 uV
-ECG, settled samples        0.04 to 14.3 uV     1.0 to 13.5 uV
+EEG, ten samples            0.16 to 6.96 uV     0.21 to 5.14 uV
+ECG_ROW
 ==========================  ==================  ==================
 
-In ECG, four runs ended far from the servo's operating point: sample 7 at 0 C
-and samples 7, 9 and 10 at 70 C read 25.2, 39.8, 23.2 and 24.1 uV with the
-servo 30.7, 49.1, 18.9 and 40 uV input-referred from the null that the run's
-own servo rate gives. The "settled" row holds the other runs, whose servo stood
-within 7.7 uV of its null. The equilibrium search is not reliable in ECG, where
-the servo moves ten times slower than in EEG, and the ECG row is open
-(``signoff/pending``).
+ECG_PROSE
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
 bench current, outp/outn held at vdd/2 by sources, servo phases from pulse

@@ -83,21 +83,25 @@ Figures from `signoff run` of every configuration on a clean clone of commit fb3
 | input-referred noise density of the extracted core at 10 kHz, choppers frozen, 10 kohm sources included (nV/rtHz) | at most 78 | 52.23 | 50.82 | 56.27 |  | extraction | met |
 <!-- end of results -->
 
+The table is from CI's whole run on fb378f4, before the servo was mended for the high-pass
+corner's spread (commit 5fe1dee). On the mended servo, the high-pass rows run every corner at
+both ends of the supply and temperature ranges: the EEG corner lies within 0.358 to 0.640 Hz
+and the ECG corner within 33.4 to 63.2 mHz, which misses 35 mHz at ss, 70 C and 1.62 V and is
+open in `signoff/pending` (doc/highpass_spread.rst; `signoff sim` runs of 2026-12-26). A
+whole `.ci/run` of commit ddb169b was started on 2026-12-26 and had not ended when these
+figures were written; from its bench logs, the EEG offset was 0.16 to 6.96 uV (0 C) and 0.21
+to 5.14 uV (70 C), the servo_hold drift 0.16 to 3.04 uV, and pm_servo at least 84.7 degrees.
+ECG_README
 The offset rows run both ranges: the locked offset row, with its converter, ripple and release
-rows, in EEG, and the ECG row beside them. In that run the noise estimate stopped at ss_cold on
-an overflow in its own code, so the noise rows read "not measured"; the code is fixed, and on
-the same run's files it gives 0.530, 0.517 and 0.570 uVrms at tt, ss_cold and ff_hot
-(doc/failures/noise_power_law_overflow.rst). The ECG offset row is unmet and open in
-`signoff/pending`: four ECG runs ended far from the servo's operating point
-(doc/blocks/servo.rst, "Measured"). The tree after that commit adds the noise fix, the KLU
-solver for the chopped runs and a shorter release run in the offset bench, and was not run
-whole.
+rows, in EEG, and the ECG row beside them. The noise figures of fb378f4's run read "not
+measured" because the estimate stopped on an overflow in its own code, since fixed
+(doc/failures/noise_power_law_overflow.rst).
 
-That whole `.ci/run` took about 139 minutes on this machine's 8 cores (sign-off spec 5450 s,
-planted faults 2802 s), against a budget of 60. The offset bench cost most: its 40 runs (EEG
-and ECG, ten samples at 0 and 70 C each) took about 400 run-minutes of the spec's roughly 700,
-then the chopped bench (94) and the model bench (91). The KLU solver is meant to take about a
-quarter off the chopped runs; that saving is measured on single runs only.
+The last whole `.ci/run` that landed (e5d24f4) took 6091 s on this machine's 8 cores, against a
+budget of 60 minutes. The offset bench costs most: its 40 runs (EEG and ECG, ten samples at 0
+and 70 C each) took about 400 run-minutes of roughly 700 in fb378f4's run, then the chopped
+bench (94) and the model bench (91). The high-pass rows at the supply and temperature ends add
+24 frozen .ac runs of about 1.5 minutes each.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
