@@ -60,11 +60,11 @@ Operating conditions
    * - Supply
      - 1.62 to 1.98 V
      - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot); the high-pass rows add 1.62 and
-       1.98 V at every corner (open, ``signoff/pending``)
+       1.98 V at every corner (ECG open, ``signoff/pending``)
    * - Temperature
      - 0 to 70 C
      - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot); the offset rows add 70 C at ss, and the
-       high-pass rows 0 and 70 C at every corner (open)
+       high-pass rows 0 and 70 C at every corner (ECG open)
    * - Process and passives
      - SKY130 corners
      - tt; ss with high resistors and capacitors; ff with low ones
@@ -88,6 +88,11 @@ logic and its flow. Its noise rows read "not measured", because the noise estima
 ss_cold on an overflow in its own code; on that run's files the fixed code gives 0.530, 0.517 and
 0.570 uVrms (tt, ss_cold, ff_hot) and an NEF of 6.00 at tt
 (doc/failures/noise_power_law_overflow.rst). The ECG offset row is open (``signoff/pending``).
+That run predates the servo's mending for the high-pass corner's spread (commit 5fe1dee). On
+the mended servo the high-pass corners at every corner and at both ends of the supply and
+temperature ranges are in doc/highpass_spread.rst (EEG met, ECG open), and its loop and
+offset figures, from the bench logs of a later whole run (ddb169b), in the servo's block
+description; that run's noise estimate reads 0.517 to 0.569 uVrms over the three corners.
 
 Operation
 ---------
@@ -114,7 +119,7 @@ bench prints the residual once the 40 Hz tone is fitted out, peak-to-peak near t
 peaks (``residual_peak_pct``, 19.8 % of the amplitude, which spans the steps at both peaks)
 and near its zero crossings (``residual_zero_pct``, 1.9 %).
 
-A Gm-C servo integrates the differential output. Its Gm is a 71 pA pfet pair, chopped at clk/32
+A Gm-C servo integrates the differential output. Its Gm is a 77 pA pfet pair, chopped at clk/32
 so that its offset averages out on the integrating capacitors, whose current is divided by 10
 (EEG) or 100 (ECG) into an active integrator with 50 pF per side. Its divider and integrator
 are drawn to keep junction leakage off the 1/100 branch, which at 70 C would otherwise turn the
@@ -276,14 +281,12 @@ What is not verified
   not yet placed beside the core.
 - Electrode offsets above 3 mV, the fast-settle mode and a ripple-reduction loop are open
   items (signoff/pending).
-- The frozen benches gave no value at the crossing of fast transistors with 1.62 V and 70 C
-  in the crossings run (doc/crossings.rst). They now have released points there, and the
-  EEG, ECG and loop-gain benches converged at ff, 1.62 V, 70 C (``signoff sim`` on the tree
-  of commit a9852d9, 2026-12-26), but the crossings run was not repeated.
-- The high-pass corner leaves its window at fast transistors and 0 C and at slow ones and
-  70 C: 0.338 to 0.746 Hz (EEG) and 30.4 to 74.6 mHz (ECG) over every corner at 1.62 and
-  1.98 V and 0 and 70 C (``signoff sim`` on the tree of commit a9852d9, 2026-12-26;
-  doc/failures/highpass_supply_temperature.rst).
+- At the crossings of fast transistors with 1.62 V and 70 C the supply run is void (its
+  synchroniser flipped at a clock edge in simulation), and with high passives there the ECG
+  high-pass corner reads 33.5 mHz, under its window (doc/crossings.rst).
+- The ECG high-pass corner misses its window at slow transistors, 70 C and 1.62 V (33.4 mHz);
+  every other corner and end of the supply and temperature ranges meets it
+  (doc/highpass_spread.rst, ``signoff/pending``).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 

@@ -9,9 +9,8 @@ Symptom
   the MIM density cancel.
 
   Runs: ``signoff sim signoff/dilvox.toml ac_eeg`` (and ``ac_ecg``) ``--corner
-  tt,ss_cold,ff_hot --samples 0 --at vdd=1.62,1.98 --at temp=0,70`` on the tree of commit
-  a9852d9, 2026-12-26, whose released points first let the frozen benches converge at
-  those ends.
+  tt,ss_cold,ff_hot --samples 0 --at vdd=1.62,1.98 --at temp=0,70`` on commit a9852d9,
+  2026-12-26, whose released points first let the frozen benches converge at those ends.
 
 What was measured
   From the same runs' operating points and the servo's transfer at 10 Hz (a scratch copy of
@@ -26,30 +25,55 @@ What was measured
   * K rose about 5.5 % from 1.62 to 1.98 V.
 
 Cause
-  The servo source in the bias block has 3.5 um fingers against the reference's 4 um ones,
-  so the kit's width-dependent threshold makes its ratio depend on temperature. The chain's
-  nfet outputs sit one pfet diode below vdd while their diodes sit at one Vgs. The
-  divider's 9-unit shunt is one 9 um device against 1 um branches, so the kit's corner
+  The servo source in the bias block had 3.5 um fingers against the reference's 4 um ones,
+  so the kit's width-dependent threshold made its ratio depend on temperature. The chain's
+  nfet outputs sat one pfet diode below vdd while their diodes sat at one Vgs. The
+  divider's 9-unit shunt was one 9 um device against 1 um branches, so the kit's corner
   threshold shift, which scales with a device's total width, moved the split by 0.93 to
-  1.08 between ss and ff. These add to the 1/UT fall of gm_s, which the design keeps.
+  1.08 between ss and ff. These added to the 1/UT fall of gm_s, which the design keeps.
 
-Mend tried, not in this tree
-  Commit 5fe1dee made ip_srv a copy of the reference with its 4 um fingers, cascoded the
-  chain's nfet steps by stacked diodes, built the divider of single w=1 units throughout and
-  set the chain ratios to 12, 11 and 10. Over every corner and end the EEG corner then lay
-  within 0.358 to 0.640 Hz, and the ECG corner within 33.4 to 63.2 mHz, still under 35 mHz
-  at ss, 70 C, 1.62 V (attempt 1 on the ECG row; lvt cascodes as attempt 2 changed nothing).
-  Its whole ``.ci/run`` (commit ddb169b, 2026-12-26) met every row that its spec phase
-  measured apart from the two already open (ECG offset, ECG high-pass at the ends),
-  including the EEG offset, servo_hold, noise and mismatch rows, but the loop-gain bench at
-  ss_cold did not finish: in its last frozen phase (ECG, clk low, servo chopper state 1) the
-  first Newton pass failed on the extracted core, spice3 gmin stepping took over, and the
-  run's log ends there, so every phase-margin row read "not measured". Not traced further.
-  The tree therefore keeps the servo as it was, and both rows stay open in
-  ``signoff/pending``.
+Fix
+  ip_srv is a copy of the reference with its 4 um fingers, the chain's nfet steps are
+  cascoded by stacked diodes, the divider is made of single w=1 units throughout, and the
+  chain ratios (12, 11, 10) centre the EEG corner. The EEG corner then lies within 0.358 to
+  0.640 Hz at every corner and end (doc/highpass_spread.rst), and the EEG row is met.
 
-  What is left for the ECG row after that mend is the 1/UT fall of gm_s (25 to 27 % in ECG
-  from 0 to 70 C) and 5 to 8 % of supply dependence, of which the bias source's own drain
-  voltage is 4 to 5 %. A core current that rises with absolute temperature would close it;
-  from a fixed bench current without a resistor, whose corner adds to the MIM density's,
-  none was found.
+Attempts on the ECG row
+  1. The fix above (commit 5fe1dee): 33.4 to 63.2 mHz, a spread of 1.90 times against the
+     1.86 that the window allows. It misses 35 mHz at ss, 70 C, 1.62 V (33.4 mHz); every
+     other cell is inside.
+  2. lvt devices for the input step's cascodes, so that ip_srv and with it the bias
+     source's supply dependence fall: 33.4 mHz at ss, 70 C, 1.62 V and 63.3 mHz at ff,
+     0 C, 1.98 V, no change; dropped.
+
+  3. An lvt pfet cascode on the servo source, its gate on the reference's, so that the
+     source's drain stays the two devices' vsg difference below vdd: the source's vsd moved
+     by 11 mV (ss, 70 C) and 47 mV (tt, 0 C) from 1.62 to 1.98 V, but the ECG corner read
+     33.3 to 63.1 mHz, the same spread; dropped. Its operating points showed where the
+     supply dependence is: the reference current itself rose 2.1 to 2.6 % (its nfet sink's
+     drain is one pfet diode below vdd), the chain 0.6 %, and the rest of the corner's 5 to
+     8 % rise, 2.5 to 3.8 %, lies in K and the divider. ``signoff sim`` of ac_eeg and ac_ecg
+     at every corner and end, on commit 466afb9 with the cascode added (not committed),
+     2026-12-26.
+
+  What is left is the 1/UT fall of gm_s (25 to 27 % in ECG from 0 to 70 C) and 5 to 8 % of
+  supply dependence, spread over the reference current, the chain, K and the divider as
+  above. A core current that rises with absolute temperature would close the row; from a
+  fixed bench current without a resistor, whose corner adds to the MIM density's, none was
+  found. The row stays open in ``signoff/pending``.
+
+The loop-gain bench's time-out
+  Symptom: the whole ``.ci/run`` of commit ddb169b (the mended servo) gave no phase margins;
+  its loop-gain run at ss_cold ended in its last frozen phase (ECG, clk low, servo chopper
+  state 1).
+
+  Cause: in that phase the first Newton pass from the released point does not converge on
+  the mended servo. It runs its 5000 iterations out, which took 276 s in a run of that
+  phase alone, and spice3 gmin stepping then reaches the released state (servo chopper in
+  state 1, synchroniser released, outputs at vdd/2, the bench's own checks passed), so the
+  run is slow, not wrong. The CI run's log ends in that phase, as a run does that the
+  bench's default time-out of 30 minutes stops, beside CI's other runs. Why the first pass fails from that point in the
+  loop-gain deck, while the same point converged by first pass in the top-level deck that
+  wrote it, was not traced.
+
+  Fix: the loop-gain bench has a 60-minute time-out.
