@@ -1,5 +1,9 @@
 * Chopped set-up: rst high at power-on, released on the first clk edge, 20 cycles to settle
-.param period=100u t_release=50u clock_start={t_release}
+* rst falls a quarter period before that edge (t_release), in the clock's low half, as an
+* asynchronous reset released well clear of an edge would. Falling on the edge, it raced the
+* synchroniser's first flop, and the solver's step decided whether that flop took it there or
+* one period later.
+.param period=100u t_release=50u clock_start={t_release} t_rst={t_release - period / 4}
 .param t_open={t_release + 20 * period} t_close={t_open + 50 * period}
 .csparam check_from={t_release + 3 * period}
 * KLU solves these chopped runs about a quarter faster than the default solver, and agreed
@@ -8,7 +12,7 @@
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 .include clock.inc
-Vrst rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
+Vrst rst 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + edge} 0)
 Vrange range 0 {range_level}
 
 * The common-mode loops had a second, false solution with the cmfb tails below ground, so the

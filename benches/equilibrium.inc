@@ -2,14 +2,15 @@
 * rst stays low: the reset state would clear the servo, whose time constant (318 ms in EEG)
 * no 7 ms window can wait out. Instead the run starts from the stored state that the servo
 * holds in chopped operation, found by the search in equilibrium_search.inc. With held=1
-* the same set-up starts in reset instead, released on the first clk edge.
+* the same set-up starts in reset instead, released on the first clk edge: rst falls a quarter
+* period before it, clear of the edge (as in chopping.inc).
 .param period=100u clock_start={period / 2}
 .param preset=0 settled=0 servo_cm=0.4 servo_ground=0.4 ground_offset=0 gate_level=0.4 held=0
 + clock_high=0
 Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 .include clock.inc
-Vrst rst 0 pwl(0 {held * vdd} {clock_start} {held * vdd} {clock_start + edge} 0)
+Vrst rst 0 pwl(0 {held * vdd} {clock_start - period / 4} {held * vdd} {clock_start - period / 4 + edge} 0)
 Vrange range 0 {range_level}
 .include released.inc
 

@@ -3,6 +3,14 @@
 .include ../cells/modulator.sp
 .include ../cells/dilvox_core.sp
 .include frozen.inc
+* frozen.inc gives the first Newton pass 5000 iterations. At ss_cold one phase of this deck
+* (ECG, clk low, servo chopper state 1) does not converge by first pass from its released
+* point, and each .ac of the Tian probes repeats that .op: 5000 iterations took about 4.5
+* minutes each time, and the run went past its time-out. With 300 the pass fails within
+* seconds and spice3 gmin stepping reaches the released state, which the phase checks below
+* confirm. Every other phase converged by first pass within 300, with the same figures as with
+* 5000 at tt and ff_hot.
+.option itl1=300
 
 * electrodes and clock driver as in the other benches
 Ecm cm 0 vdd 0 0.5

@@ -6,7 +6,9 @@
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Ibias vdd ibias pwl(0 0 {ramp} {ibias})
 .include clock.inc
-Vrst rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + edge} 0)
+* rst falls a quarter period before the clk edge at t_release, clear of the edge (as in
+* chopping.inc)
+Vrst rst 0 pwl(0 {vdd} {t_release - period / 4} {vdd} {t_release - period / 4 + edge} 0)
 Vrange range 0 {range_level}
 Vsig sigp cm dc 0
 

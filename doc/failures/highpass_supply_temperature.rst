@@ -69,11 +69,16 @@ The loop-gain bench's time-out
 
   Cause: in that phase the first Newton pass from the released point does not converge on
   the mended servo. It runs its 5000 iterations out, which took 276 s in a run of that
-  phase alone, and spice3 gmin stepping then reaches the released state (servo chopper in
-  state 1, synchroniser released, outputs at vdd/2, the bench's own checks passed), so the
-  run is slow, not wrong. The CI run's log ends in that phase, as a run does that the
-  bench's default time-out of 30 minutes stops, beside CI's other runs. Why the first pass fails from that point in the
-  loop-gain deck, while the same point converged by first pass in the top-level deck that
-  wrote it, was not traced.
+  phase's .op alone, and spice3 gmin stepping then reaches the released state (servo
+  chopper in state 1, synchroniser released, outputs at vdd/2, the bench's own checks
+  passed). Every .ac of the Tian probes repeats that .op, so the phase alone would take
+  about 40 minutes; the CI run's log ends in it, as a run does that the bench's default
+  time-out of 30 minutes stops. Why the first pass fails from that point in the loop-gain
+  deck, while the same point converged by first pass in the top-level deck that wrote it,
+  was not traced.
 
-  Fix: the loop-gain bench has a 60-minute time-out.
+  Fix: the loop-gain deck gives the first pass 300 iterations (``.option itl1=300`` after
+  frozen.inc), so that phase's .op fails within seconds and gmin stepping takes over; every
+  other phase still converged by first pass, and at tt and ff_hot all 56 loop figures were
+  the same as with 5000 (scratch copies of the ``signoff sim`` decks, 2026-12-26). The bench
+  also has a 60-minute time-out as a guard.

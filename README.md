@@ -97,8 +97,10 @@ offset was 0.16 to 6.96 uV at 0 C and 0.21 to 5.14 uV at 70 C, the servo release
 13.8 uV, the servo_hold drift 0.16 to 3.04 uV, the noise estimate 0.517 to 0.569 uVrms, and the
 ECG offset 1.2 to 20.2 uV, with nine of its twenty runs more than 7.7 uV input-referred from
 the null that their own servo rate gives (the ECG offset row is open). Its loop-gain run at
-ss_cold did not end within the bench's 30-minute time-out, so that run gave no phase margins;
-the bench now has 60 minutes (doc/failures/highpass_supply_temperature.rst). The offset rows
+ss_cold did not end within the bench's 30-minute time-out, so that run gave no phase margins:
+one phase's .op ran 5000 first-pass iterations out before every analysis. The bench now gives
+the first pass 300, after which gmin stepping reaches the same released state
+(doc/failures/highpass_supply_temperature.rst). The offset rows
 run both ranges: the locked offset row, with its converter, ripple and release rows, in EEG,
 and the ECG row beside them.
 
@@ -107,8 +109,10 @@ CI's limit of 7200 s, and the next one (2c71a65, the same benches with the high-
 the supply and temperature ends added) did not end within it: its sign-off spec phase alone
 took 6145 s. The offset bench costs most: its 40 runs (EEG and ECG, ten samples at 0 and 70 C
 each) took about 400 run-minutes of roughly 700 in fb378f4's run, then the chopped bench (94)
-and the model bench (91). The high-pass rows at the supply and temperature ends add 48 frozen
-.ac runs of about 20 seconds each.
+and the model bench (91). The chopped runs now take about 40 % fewer time points, from a
+charge floor of the time-step control that no longer lets the kit cells' fF nodes set the
+steps through each clock edge, with the same figures to 0.02 uV and 0.001 dB in the runs
+compared (doc/failures/ci_time.rst).
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
