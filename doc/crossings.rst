@@ -65,5 +65,6 @@ nets and ends at 2.3 ms (scratch, not a project bench) flipped at 2.05 ms instea
 the synchroniser then set rsti. In the same step the flop's master node, which holds the
 inverted D at 1.62 V, fell to 0.24 V, and it fell to 0 V by the next. A flop with its input
 tied low cannot take a 1, so the edge was not resolved by the time step and these runs are
-void. What in the mended servo changes the run's time steps at that edge was not traced. The two crossings' supply runs are listed as ``crossings_supply_low_supply`` in
+void. What in the mended servo changes the run's time steps at that edge was not traced.
+The two crossings' supply runs are listed as ``crossings_supply_low_supply`` in
 signoff/pending; start-up ran through at both, from its supply ramp.
