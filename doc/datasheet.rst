@@ -83,16 +83,13 @@ Figures
 
 .. include:: figures.rst
 
-The table above is from CI's whole run on fb378f4, which also ran the model, the synthesised
-logic and its flow. Its noise rows read "not measured", because the noise estimate stopped at
-ss_cold on an overflow in its own code; on that run's files the fixed code gives 0.530, 0.517 and
-0.570 uVrms (tt, ss_cold, ff_hot) and an NEF of 6.00 at tt
-(doc/failures/noise_power_law_overflow.rst). The ECG offset row is open (``signoff/pending``).
-That run predates the servo's mending for the high-pass corner's spread (commit 5fe1dee). On
-the mended servo the high-pass corners at every corner and at both ends of the supply and
-temperature ranges are in doc/highpass_spread.rst (EEG met, ECG open), and its loop and
-offset figures, from the bench logs of a later whole run (ddb169b), in the servo's block
-description; that run's noise estimate reads 0.517 to 0.569 uVrms over the three corners.
+The table above is from a whole ``.ci/run`` on a clean clone of commit 4670df9 (the mended
+servo), which also ran the model, the synthesised logic and its flow. Two rows are open
+(``signoff/pending``): the ECG high-pass corner at the ends of the supply and temperature
+ranges (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst), and the ECG offset, where
+eleven of twenty runs ended more than 7.7 uV input-referred from the servo's null because the
+offset bench's search does not place an ECG sample at its operating point (doc/blocks/servo.rst,
+"Measured").
 
 Operation
 ---------

@@ -208,13 +208,13 @@ Measured
 In the whole amplifier
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Figures of a whole ``.ci/run`` on a clean clone of commit ddb169b, 2026-12-26
-(extracted core, the rest schematic), read from its bench logs, apart from the Gm
-output loop's gain, which is from runs of the stability bench on the schematic of
-2026-12-24, before the chain and the amplifier pair changed. The loop margins
-hold for both ranges, both clock levels and both states of the servo chopper's
-divider (the Gm output loop's figure is printed as 180 degrees because its
-loop gain never reaches 0 dB).
+Figures of a whole ``.ci/run`` on a clean clone of commit 4670df9, 2026-12-26
+(extracted core, the rest schematic), apart from the Gm output loop's gain, which
+is from runs of the stability bench on the schematic of 2026-12-24, before the
+chain and the amplifier pair changed. The loop margins hold for both ranges,
+both clock levels and both states of the servo chopper's divider (the Gm output
+loop's figure is printed as 180 degrees because its loop gain never reaches
+0 dB).
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss_cold     ff_hot
@@ -224,7 +224,7 @@ pm_cm, integrator CMFB (deg, stability)        68.1        70.2        65.8
 Gm output loop, peak loop gain (dB)            -1.0, -1.9  -2.8, -3.4  -0.8, -1.9
   (EEG, ECG; stability, 2026-12-24)
 servo DC gain vs/vout, EEG, ECG (dB)           51.4, 45.0  49.9, 44.2  51.1, 41.3
-servo_hold drift, 3 mV in (uV)                 2.31        0.16        3.04
+servo_hold drift, 3 mV in (uV)                 3.04        0.05        3.34
 =============================================  ==========  ==========  ==========
 
 Over the offset samples of the same run (ss, 1.62 V):
@@ -232,14 +232,21 @@ Over the offset samples of the same run (ss, 1.62 V):
 ==========================  ==================  ==================
 Offset, input-referred      0 C                 70 C
 ==========================  ==================  ==================
-EEG, ten samples            0.16 to 6.96 uV     0.21 to 5.14 uV
+EEG, ten samples            0.32 to 7.01 uV     0.26 to 6.40 uV
+EEG release step            0.19 to 14.92 uV    0.001 to 11.6 uV
 ==========================  ==================  ==================
 
-In ECG the same run's twenty offset runs (ten samples at 0 and 70 C) read 1.2
-to 20.2 uV; nine of them ended more than 7.7 uV input-referred from the null
-that their own servo rate gives, so the equilibrium search did not place them
-at the servo's operating point, and the ECG offset row is open
-(``signoff/pending``).
+The release step of sample 10 at 0 C, 14.92 uV, is within 0.1 uV of its 15 uV
+limit; a whole run on ddb169b, the same circuit with the benches' earlier
+release timing and time-step control, read 13.8 uV there. Not traced.
+
+In ECG, nine of the same run's twenty offset runs (ten samples at 0 and 70 C)
+ended with the servo within 7.7 uV input-referred of the null that their own
+servo rate gives, and read 1.99 to 8.33 uV. The other eleven stood 8.4 to
+41 uV from that null and read 6.1 to 31.7 uV: the equilibrium search does not
+place an ECG sample at the servo's operating point, where the servo moves ten
+times slower than in EEG, so those figures are not the circuit's offset, and
+the ECG offset row is open (``signoff/pending``).
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
 bench current, outp/outn held at vdd/2 by sources, servo phases from pulse

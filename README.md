@@ -37,30 +37,30 @@ slow for: ten-second spectra with 50 Hz interference and the 0.05 Hz step recove
 ## Results
 
 <!-- results: written by doc/make_tables.py, do not edit -->
-Figures from `signoff run` of every configuration on a clean clone of commit fb378f4, 2026-12-25 (dilvox: SIGNOFF FAIL, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
+Figures from `signoff run` of every configuration on a clean clone of commit 4670df9, 2026-12-26 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch samples | Source | State |
 |---|---|---|---|---|---|---|---|
-| input-referred noise, EEG range, 0.5 to 100 Hz, 10 kohm sources included (estimate from .noise) (uVrms) | at most 0.8 |  |  |  |  | extracted core | not measured |
-| noise efficiency factor, Itot with bias and clock drivers, B = 99.5 Hz | at most 8 | 5.993 to 6.001 |  |  |  | extracted core | met (stretch) |
-| midband gain at 10 Hz, EEG range (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.04 to 40.06 |  | extracted core | met |
+| input-referred noise, EEG range, 0.5 to 100 Hz, 10 kohm sources included (estimate from .noise) (uVrms) | at most 0.8 | 0.5298 to 0.5305 | 0.5172 to 0.5178 | 0.5685 to 0.5693 |  | extracted core | met |
+| noise efficiency factor, Itot with bias and clock drivers, B = 99.5 Hz | at most 8 | 5.998 to 6.005 |  |  |  | extracted core | met (stretch) |
+| midband gain at 10 Hz, EEG range (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.02 to 40.03 | 40.03 to 40.04 |  | extracted core | met |
 | midband gain at 10 Hz, ECG range (dB) | 39.7 to 40.3 | 40.02 to 40.03 | 40.01 to 40.02 | 40.02 to 40.03 |  | extracted core | met |
-| high-pass corner, EEG range (Hz) | 0.35 to 0.65 | 0.5033 | 0.4054 | 0.5668 |  | extracted core | met |
-| high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04962 | 0.03952 | 0.05266 to 0.05267 |  | extracted core | met |
-| low-pass corner, EEG range (Hz) | 100 to 200 | 138.9 | 122 | 155.4 |  | extracted core | met |
-| low-pass corner, ECG range (Hz) | 150 to 300 | 207.7 | 182.5 | 233.2 |  | extracted core | met |
-| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.7199 to 8.849; ss_cold temp=70 0.02657 to 11.55 | extracted core | met |
-| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.483 | 3.116 | 3.952 |  | extracted core | met |
-| supply current with bias and clock drivers, mean over whole chopper cycles (uA) | at most 24 | 5.461 |  |  |  | extracted core | met |
-| phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.19 | 89.75 to 89.88 |  | extracted core | met |
+| high-pass corner, EEG range (Hz) | 0.35 to 0.65 | 0.4863 | 0.4526 | 0.4904 |  | extracted core | met |
+| high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04816 | 0.04462 | 0.04498 to 0.04499 |  | extracted core | met |
+| low-pass corner, EEG range (Hz) | 100 to 200 | 138.9 | 122 | 156 |  | extracted core | met |
+| low-pass corner, ECG range (Hz) | 150 to 300 | 207.6 | 182.4 | 233.3 |  | extracted core | met |
+| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3198 to 7.007; ss_cold temp=70 0.2644 to 6.4 | extracted core | met |
+| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.461 | 3.089 | 3.902 |  | extracted core | met |
+| supply current with bias and clock drivers, mean over whole chopper cycles (uA) | at most 24 | 5.468 |  |  |  | extracted core | met |
+| phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.19 | 89.82 to 89.87 |  | extracted core | met |
 | phase margin of every common-mode loop (deg) | at least 55 | 68.07 to 180 | 70.15 to 180 | 65.82 to 180 |  | extracted core | met |
-| phase margin of the DC servo loop, both ranges (deg) | at least 55 | 89.02 to 89.71 | 88.56 to 89.72 | 85.32 to 89.21 |  | extracted core | met |
-| output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.927 | 9.884 | 4.837 |  | extracted core | met |
-| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3448 | 0.1935 | 0.4623 |  | extracted core | met |
+| phase margin of the DC servo loop, both ranges (deg) | at least 55 | 88.98 to 89.73 | 88.69 to 89.71 | 84.65 to 89.31 |  | extracted core | met |
+| output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.925 | 9.865 | 4.839 |  | extracted core | met |
+| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3282 | 0.1918 | 0.4348 |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient (dB) | 39 to 40.5 | 39.64 |  |  |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient, every corner (dB) | 39 to 40.5 | 39.64 | 39.52 | 39.72 |  | extracted core | met |
-| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.06456 | 0.08062 | 0.08134 |  | model against extraction | met |
-| CMRR at 50 Hz on the model (dB) | at least 90 | 143.3 | 143.6 | 142.9 |  | model against extraction | met (stretch) |
+| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.06383 | 0.08237 | 0.0721 |  | model against extraction | met |
+| CMRR at 50 Hz on the model (dB) | at least 90 | 143.2 | 143.3 | 143.2 |  | model against extraction | met (stretch) |
 | self-checking bench failures around the model | at most 0 | 0 |  |  |  | RTL and gate level | met |
 | unknown outputs after reset | at most 0 | 0 |  |  |  | RTL and gate level | met |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 |  |  |  | routed netlist | met |
@@ -68,51 +68,44 @@ Figures from `signoff run` of every configuration on a clean clone of commit fb3
 | worst hold slack, slow and fast corners (ns) | at least 0 | 0.1346 |  |  |  | routed netlist | met |
 | distance of the worst switch gate from its rail in the frozen EEG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen ECG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
-| distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 |  |  |  |  | extracted core | not measured |
+| distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen loop-gain runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
-| distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.0007649 | 0.0006232 to 0.0009793 | 0.0001498 |  | extracted core | met |
-| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.935 | 1.899 | 4.209 |  | extracted core | met |
-| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.0123 | 0.01106 | 0.01938 |  | extracted core | met |
-| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 1.817 | 0.1008 | 3.17 |  | extracted core | met |
-| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.03821 to 25.22; ss_cold range_level=1 temp=70 1.024 to 39.83 | extracted core | unmet |
-| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.7766 to 8.914; ss_cold temp=70 0.08454 to 11.51 | extracted core | met |
-| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4446 to 3.319; ss_cold temp=70 0.6706 to 2.945 | extracted core | met |
-| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1799 to 8.175; ss_cold temp=70 0.01061 to 7.546 | extracted core | met |
-| EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4805 to 0.63 | extracted core | met |
-| ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.04426 to 0.05858 | extracted core | met |
+| distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.001064 | 0.0003546 to 0.000822 | 9.568e-05 |  | extracted core | met |
+| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.879 | 1.891 | 4.221 |  | extracted core | met |
+| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01115 | 0.01404 | 0.02434 |  | extracted core | met |
+| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 3.039 | 0.05484 | 3.339 |  | extracted core | met |
+| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 1.989 to 21.75; ss_cold range_level=1 temp=70 3.653 to 31.74 | extracted core | open |
+| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.2595 to 7.071; ss_cold temp=70 0.3266 to 6.343 | extracted core | met |
+| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4555 to 3.3; ss_cold temp=70 0.6453 to 2.96 | extracted core | met |
+| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1853 to 14.92; ss_cold temp=70 0.001364 to 11.59 | extracted core | met |
+| EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4462 to 0.5561 | extracted core | met |
+| ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.03961 to 0.05316 | extracted core | met |
+| EEG high-pass corner at both ends of the supply range and of the temperature range, at every corner (Hz) | 0.35 to 0.65 | 0.4072 to 0.56 | 0.3576 to 0.4895 | 0.4629 to 0.6405 |  | extracted core | met |
+| ECG high-pass corner at both ends of the supply range and of the temperature range, at every corner (Hz) | 0.035 to 0.065 | 0.03776 to 0.05535 | 0.03335 to 0.04826 | 0.04271 to 0.06324 |  | extracted core | open |
 | input-referred noise density of the extracted core at 10 kHz, choppers frozen, 10 kohm sources included (nV/rtHz) | at most 78 | 52.23 | 50.82 | 56.27 |  | extraction | met |
 <!-- end of results -->
 
-The table is from CI's whole run on fb378f4, before the servo was mended for the high-pass
-corner's spread (commit 5fe1dee). The noise figures of that run read "not measured" because
-the estimate stopped on an overflow in its own code, since fixed
-(doc/failures/noise_power_law_overflow.rst).
+Two rows are open in `signoff/pending`. The ECG high-pass corner meets its window at the
+three corners and over the mismatch samples, but spreads 1.90 times over every corner and
+both ends of the supply and temperature ranges against the 1.86 that the window allows, and
+reads 33.4 mHz at ss, 70 C, 1.62 V (doc/highpass_spread.rst). In the ECG offset row, nine of
+the twenty runs ended with the servo within 7.7 uV input-referred of the null that their own
+servo rate gives and read 1.99 to 8.33 uV; the other eleven stood 8.4 to 41 uV from that null,
+because the equilibrium search does not place an ECG sample at its operating point, and their
+offsets (6.1 to 31.7 uV) are not the circuit's (doc/blocks/servo.rst, "Measured"). The offset
+rows run both ranges: the locked offset row, with its converter, ripple and release rows, in
+EEG, and the ECG row beside them. The largest EEG release step, 14.92 uV at 0 C (sample 10),
+is within 0.1 uV of its 15 uV limit.
 
-On the mended servo the high-pass rows also run every corner at both ends of the supply and
-temperature ranges: the EEG corner lies within 0.358 to 0.640 Hz, and the ECG corner within
-33.4 to 63.2 mHz, which misses 35 mHz at ss, 70 C and 1.62 V and is open in `signoff/pending`
-(doc/highpass_spread.rst; `signoff sim` runs of 2026-12-26). A whole `.ci/run` of commit
-ddb169b (the mended servo) reached the end of its spec phase; from its bench logs, the EEG
-offset was 0.16 to 6.96 uV at 0 C and 0.21 to 5.14 uV at 70 C, the servo release step at most
-13.8 uV, the servo_hold drift 0.16 to 3.04 uV, the noise estimate 0.517 to 0.569 uVrms, and the
-ECG offset 1.2 to 20.2 uV, with nine of its twenty runs more than 7.7 uV input-referred from
-the null that their own servo rate gives (the ECG offset row is open). Its loop-gain run at
-ss_cold did not end within the bench's 30-minute time-out, so that run gave no phase margins:
-one phase's .op ran 5000 first-pass iterations out before every analysis. The bench now gives
-the first pass 300, after which gmin stepping reaches the same released state
-(doc/failures/highpass_supply_temperature.rst). The offset rows
-run both ranges: the locked offset row, with its converter, ripple and release rows, in EEG,
-and the ECG row beside them.
-
-The last whole `.ci/run` that landed (e5d24f4) took 6091 s on this machine's 8 cores, against
-CI's limit of 7200 s, and the next one (2c71a65, the same benches with the high-pass rows at
-the supply and temperature ends added) did not end within it: its sign-off spec phase alone
-took 6145 s. The offset bench costs most: its 40 runs (EEG and ECG, ten samples at 0 and 70 C
-each) took about 400 run-minutes of roughly 700 in fb378f4's run, then the chopped bench (94)
-and the model bench (91). The chopped runs now take about 40 % fewer time points, from a
-charge floor of the time-step control that no longer lets the kit cells' fF nodes set the
-steps through each clock edge, with the same figures to 0.02 uV and 0.001 dB in the runs
-compared (doc/failures/ci_time.rst).
+That run took 3611 s (sign-off spec phase 2490 s, planted faults 1028 s) on this machine's 8
+cores, against CI's limit of 7200 s. The run before it on commit 2c71a65 did not end within
+that limit (its spec phase alone took 6145 s). The chopped runs now take about 40 % fewer
+time points, from a charge floor of the time-step control that no longer lets the kit cells'
+fF nodes set the steps through each clock edge, with the same figures to 0.02 uV and
+0.001 dB in the runs compared, and the loop-gain bench no longer runs a failing first Newton
+pass out before each analysis of one phase at ss_cold (doc/failures/ci_time.rst,
+doc/failures/highpass_supply_temperature.rst). The offset bench still costs most: its runs
+took 200 to 280 s each in EEG and 190 to 640 s in ECG, with all eight cores busy.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
