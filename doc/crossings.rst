@@ -17,8 +17,10 @@ ff_hot_low_supply_rc_high      ff       1.62   70 C     high
 The corners are in ``benches/crossings.toml``. The run was ``make crossings``, which is
 ``signoff sim benches/crossings.toml ac_eeg ac_ecg stability startup supply --corner
 ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,ff_hot_low_supply_rc_high --samples 0 -j 4
---out build/crossings`` (run with ``-j 2``), on the schematic of commit 5fe1dee,
-2026-12-26. Nothing was left out and every failure is listed.
+--out build/crossings`` (run with ``-j 8``), on the schematic of commit e556917,
+2026-12-26, with the sign-off configuration's spice options copied into
+``benches/crossings.toml`` (the commit after it). Nothing was left out and every failure is
+listed.
 
 Results
 -------
@@ -38,8 +40,8 @@ pm_main (55 deg)       89.9      89.8            90.1               90.1
 pm_servo (55 deg)      88.7      84.4            84.3               84.6
 pm_cm (55 deg)         66.4      65.8            69.2               69.4
 startup_cm (50 mV)     12.0      7.7             6.0                7.7
-startup_dm (50 mV)     3.0e-8    4.5e-8          6.2e-8             4.4e-8
-idd (24 uA)            5.30      void            5.73               void             see below
+startup_dm (50 mV)     1.4e-8    2.7e-8          9.3e-8             8.7e-8
+idd (24 uA)            5.30      5.46            5.73               5.46             see below
 =====================  ========  ==============  =================  ===============  ==========================
 
 The frozen benches give values at every crossing: ``benches/released.inc`` holds each
@@ -55,16 +57,11 @@ of gm_s and the MIM density adding); it is listed with that row in signoff/pendi
 Supply runs at ff, 70 C and 1.62 V
 ----------------------------------
 
-At the two crossings with fast transistors at 1.62 V and 70 C, the supply run is void: the
-reset synchroniser left its released state at 2.15 ms (rc_low) and 3.25 ms (rc_high) into
-the chopped run, and the bench stopped as it should. The same bench at ff_hot_low_supply
-on commits e5d24f4 and a9852d9, before the servo's mending, ran through (5.46 uA, the
-synchroniser's output at most 0.4 mV). A copy of the rc_low deck that writes the logic's
-nets and ends at 2.3 ms (scratch, not a project bench) flipped at 2.05 ms instead: within the
-0.2 ns time step in which clkp rose, sync1, whose D input is tied low, went to 1.1 V, and
-the synchroniser then set rsti. In the same step the flop's master node, which holds the
-inverted D at 1.62 V, fell to 0.24 V, and it fell to 0 V by the next. A flop with its input
-tied low cannot take a 1, so the edge was not resolved by the time step and these runs are
-void. What in the mended servo changes the run's time steps at that edge was not traced.
-The two crossings' supply runs are listed as ``crossings_supply_low_supply`` in
-signoff/pending; start-up ran through at both, from its supply ramp.
+In the crossings run on the mended servo before this one (commit 5fe1dee, with rst falling
+on the first clk edge and ngspice's default charge floor), the supply run was void at the two
+crossings with fast transistors at 1.62 V and 70 C: sync1, whose D input is tied low, went
+to 1.1 V within the 0.2 ns time step in which the clock rose, and the synchroniser set rsti
+at 2.15 ms (rc_low) and 3.25 ms (rc_high). In this run, with rst released a quarter period
+before the edge and the charge floor of doc/failures/ci_time.rst, both ran through (5.46 uA,
+the synchroniser's output at most 0.18 mV after release). Which of the two changes
+removed the flip was not traced.
