@@ -57,3 +57,23 @@ Fix
   The loop-gain bench had its own cost at ss_cold on the mended servo, a first Newton pass
   that ran 5000 iterations out before each of one phase's analyses
   (doc/failures/highpass_supply_temperature.rst).
+
+Result
+  The whole ``.ci/run`` then took 3611 s on commit 4670df9 and 3735 s on ec1839c (sign-off
+  spec phase 2628 s, planted faults 1010 s), against 6145 s for the spec phase alone before.
+  That is still about 2 minutes over the project's budget of 60 minutes on 8 cores, and is
+  open in ``signoff/pending`` (ci_budget). The offset bench costs most: 186 of about 350
+  core-minutes of the spec phase.
+
+Lost clock edges
+  A check of the final runs' waveforms (scratch copies of the CI decks of ec1839c with the
+  clock, the phases, rsti and sph1 written out) found that ngspice-45 still lost the corner
+  breakpoint of the clock's PULSE source on some rising edges and crossed the whole 1 ns edge
+  in one 17 to 20 ns step: 8 of 140 edges in the offset run of sample 10 at ss, 0 C, and 51
+  of 600 in the chopped run at tt, where the phases' dead time then read 0 ns and one servo
+  chopper phase lasted 15 clock periods instead of 16. benches/clock.inc now has a second
+  source with corners 2 ns and 1 ns ahead of every clock edge and on the edge's own corners;
+  with it the same offset run resolved all 140 edges (dead time 3.3 to 3.8 ns, every servo
+  phase 16 periods) and read 1.01 uV against 0.32 uV without it. The figures of runs before
+  the guard, including the tables' run of 4670df9, come from runs that lost edges. No bench
+  checks the edges or the divider's count itself yet (signoff/pending).

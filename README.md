@@ -97,15 +97,20 @@ rows run both ranges: the locked offset row, with its converter, ripple and rele
 EEG, and the ECG row beside them. The largest EEG release step, 14.92 uV at 0 C (sample 10),
 is within 0.1 uV of its 15 uV limit.
 
-That run took 3611 s (sign-off spec phase 2490 s, planted faults 1028 s) on this machine's 8
-cores, against CI's limit of 7200 s. The run before it on commit 2c71a65 did not end within
-that limit (its spec phase alone took 6145 s). The chopped runs now take about 40 % fewer
-time points, from a charge floor of the time-step control that no longer lets the kit cells'
-fF nodes set the steps through each clock edge, with the same figures to 0.02 uV and
-0.001 dB in the runs compared, and the loop-gain bench no longer runs a failing first Newton
-pass out before each analysis of one phase at ss_cold (doc/failures/ci_time.rst,
-doc/failures/highpass_supply_temperature.rst). The offset bench still costs most: its runs
-took 200 to 280 s each in EEG and 190 to 640 s in ECG, with all eight cores busy.
+That run took 3611 s, and the whole `.ci/run` of commit ec1839c (same benches, documents
+changed) 3735 s (sign-off spec phase 2628 s, planted faults 1010 s), on this machine's 8
+cores, against a budget of 60 minutes: about 2 minutes over, which is open in
+`signoff/pending`. In the ec1839c run the offset bench cost most, 186 of the spec phase's
+roughly 350 core-minutes (210 to 310 s a run in EEG, 200 to 690 s in ECG, with all eight
+cores busy), then the model bench (about 60, two cores a run), the chopped bench (31), the
+loop-gain bench (24) and servo_hold (19). Why the runs before them went past CI's 7200 s, and
+what made them cheaper, is in doc/failures/ci_time.rst.
+
+The chopped runs of that table lost some clock edges to an ngspice breakpoint fault (8 of 140
+in one offset run, 51 of 600 in the chopped run at tt, with one servo phase of 15 periods); the
+benches now carry a clock guard that resolved every edge in the offset run it was tried on
+and moved that run's offset from 0.32 to 1.01 uV, so the table's chopped figures are those of
+runs with lost edges until a whole run with the guard replaces them (doc/failures/ci_time.rst).
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
