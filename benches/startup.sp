@@ -13,7 +13,11 @@ Vrange range 0 {range_level}
 Vsig sigp cm dc 0
 
 .control
-tran 0.5u $&t_end 0 2u
+* The run goes 1 us past t_end: the clock guard (clock.inc) has a breakpoint on the clock edge
+* at t_end, and a run ending there stopped a rounding step short of it, where a reading at
+* t_end found no point.
+let t_run = t_end + 1u
+tran 0.5u $&t_run 0 2u
 .include levels.inc
 .include released_check.inc
 let out_cm = (v(outp) + v(outn)) / 2

@@ -77,3 +77,8 @@ Lost clock edges
   phase 16 periods) and read 1.01 uV against 0.32 uV without it. The figures of runs before
   the guard, including the tables' run of 4670df9, come from runs that lost edges. No bench
   checks the edges or the divider's count itself yet (signoff/pending).
+
+  With the guard, the start-up bench's readings at t_end = 3 ms found no point in a whole run
+  (f122674): the guard puts a breakpoint on the clock edge at 3 ms, and the run stopped a
+  rounding step short of it. The start-up run now goes 1 us past t_end; at tt, ss_cold and
+  ff_hot it then read 1.93, 9.87 and 4.84 mV of common-mode error (signoff sim, 2026-12-26).

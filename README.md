@@ -111,6 +111,10 @@ in one offset run, 51 of 600 in the chopped run at tt, with one servo phase of 1
 benches now carry a clock guard that resolved every edge in the offset run it was tried on
 and moved that run's offset from 0.32 to 1.01 uV, so the table's chopped figures are those of
 runs with lost edges until a whole run with the guard replaces them (doc/failures/ci_time.rst).
+A whole run with the guard (commit f122674) gave the same chopped 40 Hz gains and EEG offsets
+of 0.26 to 7.02 uV, but its start-up readings found no point at 3 ms (fixed since in
+benches/startup.sp), and in ECG two samples whose servo stood within 7.7 uV of its null read
+16.7 and 18.3 uV, over the 15 uV limit (`signoff/pending`).
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
