@@ -240,13 +240,16 @@ The release step of sample 10 at 0 C, 14.92 uV, is within 0.1 uV of its 15 uV
 limit; a whole run on ddb169b, the same circuit with the benches' earlier
 release timing and time-step control, read 13.8 uV there. Not traced.
 
-In ECG, nine of the same run's twenty offset runs (ten samples at 0 and 70 C)
-ended with the servo within 7.7 uV input-referred of the null that their own
-servo rate gives, and read 1.99 to 8.33 uV. The other eleven stood 8.4 to
-41 uV from that null and read 6.1 to 31.7 uV: the equilibrium search does not
-place an ECG sample at the servo's operating point, where the servo moves ten
-times slower than in EEG, so those figures are not the circuit's offset, and
-the ECG offset row is open (``signoff/pending``).
+In ECG, in the whole run on a clean clone of f122674 (every clock edge
+guarded), twelve of twenty offset runs (ten samples at 0 and 70 C) ended with
+the servo within 7.7 uV input-referred of the null that their own servo rate
+gives, and read 0.58 to 18.3 uV. Two of them miss 15 uV: sample 6 at 70 C
+reads 16.7 uV (2.5 uV from its null) and sample 10 at 0 C 18.3 uV (7.2 uV
+from its null), so the ECG offset row fails (``signoff/pending``). The other
+eight stood 11 to 39 uV from that null: the equilibrium search does not place
+every ECG sample at the servo's operating point, where the servo moves ten
+times slower than in EEG, so those eight figures (up to 39.0 uV) are not the
+circuit's offset.
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
 bench current, outp/outn held at vdd/2 by sources, servo phases from pulse
