@@ -120,6 +120,20 @@ else
   set early_from = 0.15m
   set third_stop = 3.45m
   set fourth_stop = 1.6m
+  * In ECG the first fine run's rate window starts two servo chopper periods later. The
+  * ECG section of the divider (its 1/10 shunt stacks and the 1/100 chain) holds its phase's
+  * DC state from the start, and relaxes to the chopped state with a time constant of about
+  * 3 ms; meanwhile it feeds the virtual grounds a current that the servo integrates. Over
+  * the first period that biased the servo's rate by up to 0.8 mV/s, which the ECG rate
+  * gain of about 0.24 per s turns into a null up to 33 uV (input-referred) off. Two
+  * periods later what is left is below 0.02 mV/s (doc/failures/servo_null.rst). The
+  * second fine run keeps its early window: its start transient is that of the first run,
+  * since it comes from the Gm's own chopped offset and not from the preset, and cancels in
+  * the difference of their rates.
+  if range_now > $half_supply
+    set early_from = 6.55m
+    set third_stop = 9.85m
+  end
 end
 alterparam settled = $triangle
 alterparam preset = $coarse
@@ -156,9 +170,11 @@ if $coarse_search = 0
     quit
   end
   * the triangle, sampled at whole clock periods in the settled window
+  * (clock periods 23 to 34 of a 3.45 ms run, 87 to 98 of the longer ECG run)
   let sample_sum = 0
-  let cycle = 23
-  while cycle <= 34
+  let cycle = floor(settled_from / 100u) + 1
+  let last_cycle = cycle + 11
+  while cycle <= last_cycle
     let sample_time = cycle * 100u
     meas tran sample find output at = $&sample_time
     let sample_sum = sample_sum + sample
@@ -170,10 +186,11 @@ if $coarse_search = 0
 
   * the half-period figures that the short second run repeats
   meas tran third_half_mean avg output from = 0.2m to = 1.5m
+  meas tran third_half_early avg servo from = 0.15m to = 0.25m
   meas tran third_mid avg servo from = 1.45m to = 1.55m
   meas tran third_half_settled avg output from = 1.0m to = 1.6m
   meas tran third_half_grounds avg grounds from = 1.45m to = 1.55m
-  let third_half_rate_now = (third_mid - third_early) / 1.3m
+  let third_half_rate_now = (third_mid - third_half_early) / 1.3m
   set third_half_rate = $&third_half_rate_now
   set third_half_value = $&third_half_mean
   set third_half_level = $&third_half_settled
@@ -231,6 +248,7 @@ end
 let final_start = null + $triangle
 alterparam settled = $&final_start
 alterparam preset = $&preset_found
+set preset_now = $&preset_found
 let ground_now = $first_ground + $ground_slope * preset_found
 alterparam ground_offset = $&ground_now
 reset

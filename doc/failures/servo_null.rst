@@ -126,3 +126,57 @@ Fix
   measured, and the ECG row stays open until the search is made reliable there. Sample 10 at
   0 C, settled, reads 14.3 uV, so the ECG margin at 0 C is thin too, for a reason the DC
   reading (at most 4.4 uV at 0 C) does not show; it was not traced.
+
+The ECG search did not reach the servo's operating point
+--------------------------------------------------------
+
+Symptom
+  In the whole run on f122674 eight of the twenty ECG offset runs ended 11 to 39 uV
+  (input-referred) from the null that their own window rate gave. ``signoff sim
+  signoff/dilvox.toml offset --corner ss_cold --samples 10 --at temp=0,70 --at range_level=1``
+  on 3e11692 (2026-12-26) repeated it: the search put sample 9 at 0 C at a null of 37 uV,
+  and the window run started there read 39.0 uV with a rate that put its null near 6 uV.
+
+Cause
+  Two things biased the servo's rate, which the search turns into a null through a rate gain
+  of about 0.24 per s in ECG (0.24 mV/s of servo output per mV of mean output), so that
+  0.1 mV/s of error moves the null by about 4 uV.
+
+  - The ECG section of the divider is slow. Its 1/10 shunt stacks and the 1/100 chain are
+    long stacks of w=1 l=20 units at pA currents, and each run starts with them at the DC
+    state of the first servo chopper phase. In a run of the servo alone (bias block, outputs
+    held 3 mV apart by sources, servo phases from pulse sources, one mismatch draw at ss,
+    0 C; scratch deck, not kept) their nodes relaxed to the chopped state by a factor of
+    about 0.62 per 1.6 ms half period, a time constant of about 3 ms, and the servo's charge
+    rate over its first period read 26 % under its settled value. The search read its rate
+    over the first period of its run.
+  - ngspice's default absolute current tolerance is 1 pA, and near its null the servo
+    integrates a few fA. Sample 4 at 0 C, run on for 25 ms from its window's start, settled
+    at a rate of -0.70 mV/s with the default tolerance and at -0.50 mV/s with 1e-15 A and
+    with 1e-16 A, which agreed within 0.03 mV/s over six periods.
+
+  A third, smaller, error stays: the search's rate gain comes from a second run 20 mV of
+  preset away, and near the null the local gain can differ from it. Sample 4 at 0 C moved
+  at -0.53 mV/s with a mean output of 15.40 uV and at +0.43 mV/s with -8.06 uV, a local gain
+  of 0.41 per s against the search's 0.235.
+
+Fix
+  The offset bench sets ``abstol=1e-15``. In ECG the search's first fine run reads its rate
+  over the period that starts at 6.55 ms (the run goes to 9.85 ms instead of 3.45 ms), and
+  the window run goes on to 10.25 ms so that its own rate is read from 6.95 ms. The second
+  fine run keeps its early window: its start transient comes from the Gm's chopped offset,
+  the same in both runs, and cancels in the difference of their rates. An ECG window whose
+  own rate puts it more than 4 uV from its null is run once more, from the null given by the
+  secant between the search's first fine run and that window.
+
+  With the first two changes (the same twenty ECG runs, 2026-12-26, before the second window
+  was added) eighteen runs ended within 3.2 uV of the null that their window rate gives and
+  read 0.01 to 7.9 uV. Sample 4 at 0 C read 15.40 uV, 22.7 uV from that null, and sample 4
+  at 70 C read 6.50 uV, 12.6 uV from it. In four further runs of sample 4 at 0 C at fixed
+  presets, rates read over their third period, the rate changed sign between mean outputs
+  of 1.8 and 15.8 uV, so its 15.40 uV was the search's error and not its offset. With the
+  second window (``signoff sim signoff/dilvox.toml offset --corner ss_cold --samples 4 --at
+  temp=0 --at range_level=1``, 2026-12-26) it read 6.51 uV, 0.56 uV from its null, and
+  samples 1 to 3, which did not need it, read as before.
+
+  The cost: in that run an ECG offset run took 266 to 489 s with eight runs at once.
