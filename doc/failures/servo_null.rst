@@ -180,3 +180,32 @@ Fix
   samples 1 to 3, which did not need it, read as before.
 
   The cost: in that run an ECG offset run took 266 to 489 s with eight runs at once.
+
+What sets the ECG null
+----------------------
+
+  A DC reading of the servo alone (bias block; outputs driven from the servo output by
+  sources, so that the op closes the servo loop; each servo chopper phase solved by an
+  operating point and the two nulls averaged; twenty mismatch draws at ss, 1.62 V; scratch
+  decks, not kept, so the draws are not the sign-off samples) put the null at the output
+  close to a multiple of the integrator amplifier's offset, read across the virtual
+  grounds:
+
+  =====  ====  =========================  ===================  ==================
+  range  temp  null per amplifier offset  largest null, input  rms left after fit
+  =====  ====  =========================  ===================  ==================
+  EEG    0 C   -0.50                      5.5 uV               0.5 uV
+  EEG    70 C  -0.44                      5.5 uV               0.7 uV
+  ECG    0 C   -0.96                      10.9 uV              0.7 uV
+  ECG    70 C  -1.22                      13.5 uV              3.7 uV
+  =====  ====  =========================  ===================  ==================
+
+  The amplifier's offset over the draws was 0.45 to 0.51 mV rms, so in ECG it sets most of
+  the null. Two changes were read the same way and not taken, because neither was run
+  through the benches: amplifier loads of three stacked w=4 l=20 units, with a diode of three
+  stacked w=1 l=20 units (about the same gate area, a W/L sixty times lower), lowered that
+  offset to 0.34 to 0.35 mV rms in the draws read (the reading at 70 C in ECG was not
+  finished); their lower gm per current would also lower the pole at the CMFB's gate node,
+  which sets pm_cm, and that was not run. A 1/100 chain of nine units with a nine-stack
+  shunt and a ten-unit series device lowered the ECG ratio at 0 C to -0.68 and raised it at
+  70 C to -1.45.
