@@ -123,13 +123,14 @@ else
   * In ECG the first fine run's rate window starts two servo chopper periods later. The
   * ECG section of the divider (its 1/10 shunt stacks and the 1/100 chain) holds its phase's
   * DC state from the start, and relaxes to the chopped state with a time constant of about
-  * 3 ms; meanwhile it feeds the virtual grounds a current that the servo integrates. Over
-  * the first period that biased the servo's rate by up to 0.8 mV/s, which the ECG rate
-  * gain of about 0.24 per s turns into a null up to 33 uV (input-referred) off. Two
-  * periods later what is left is below 0.02 mV/s (doc/failures/servo_null.rst). The
-  * second fine run keeps its early window: its start transient is that of the first run,
-  * since it comes from the Gm's own chopped offset and not from the preset, and cancels in
-  * the difference of their rates.
+  * 3 ms; meanwhile it feeds the virtual grounds a current that the servo integrates, and
+  * the ECG rate gain of about 0.24 per s turns 0.1 mV/s of rate into 4 uV of null
+  * (input-referred). In a run of the servo alone the rate over the first period read 26 %
+  * under its settled value, and over the third within 0.02 mV/s of it
+  * (doc/failures/servo_null.rst). The second fine run keeps its early window: its start
+  * transient comes from the Gm's own chopped offset (the signal passes both of the servo's
+  * choppers the same way in either phase), not from the preset, so it is that of the first
+  * run and cancels in the difference of their rates.
   if range_now > $half_supply
     set early_from = 6.55m
     set third_stop = 9.85m
