@@ -83,16 +83,12 @@ Figures
 
 .. include:: figures.rst
 
-The table above is from a whole ``.ci/run`` on a clean clone of commit 4670df9 (the mended
-servo), which also ran the model, the synthesised logic and its flow. Two rows are open
-(``signoff/pending``): the ECG high-pass corner at the ends of the supply and temperature
-ranges (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst), and the ECG offset. In the
-whole run on a clean clone of f122674, with every clock edge guarded, two ECG samples whose
-servo stood within 7.7 uV input-referred of its null read 16.7 uV (sample 6, 70 C) and
-18.3 uV (sample 10, 0 C), so the ECG offset row fails there; eight other ECG runs of that
-run ended 11 to 39 uV from their null, because the offset bench's search does not place every
-ECG sample at its operating point, and leave those samples unmeasured (doc/blocks/servo.rst,
-"Measured").
+The table above is from a whole ``.ci/run`` on a clean clone of commit 8af397b, the first
+with every clock edge guarded, which also ran the model, the synthesised logic and its flow.
+One row is open (``signoff/pending``): the ECG high-pass corner at the ends of the supply and
+temperature ranges (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst). The ECG offset
+row is met: 0.11 to 9.08 uV over its twenty runs, eighteen of which ended within 3.2 uV of
+the null that their own servo rate gives (doc/blocks/servo.rst, "Measured").
 
 Operation
 ---------
@@ -286,9 +282,10 @@ What is not verified
 - The ECG high-pass corner misses its window at slow transistors, 70 C and 1.62 V (33.4 mHz);
   every other corner and end of the supply and temperature ranges meets it
   (doc/highpass_spread.rst, ``signoff/pending``).
-- The ECG offset misses 15 uV in two samples of the whole run on f122674: 16.7 uV (sample 6,
-  70 C) and 18.3 uV (sample 10, 0 C), each with its servo within 7.7 uV of its null
-  (``signoff/pending``).
+- The offset rows start the servo's virtual grounds at the dump level, while a DC reading of
+  the servo alone puts their common mode up to 14 mV below it, and 26 to 31 mV below in ECG at
+  70 C; no run waits out its relaxation of seconds, and what that start moves the offset
+  figures by was not measured (``signoff/pending``).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 

@@ -227,29 +227,27 @@ servo DC gain vs/vout, EEG, ECG (dB)           51.4, 45.0  49.9, 44.2  51.1, 41.
 servo_hold drift, 3 mV in (uV)                 3.04        0.05        3.34
 =============================================  ==========  ==========  ==========
 
-Over the offset samples of the same run (ss, 1.62 V):
+Over the offset samples of the whole run on a clean clone of 8af397b
+(2026-12-26; ss, 1.62 V, every clock edge guarded):
 
 ==========================  ==================  ==================
 Offset, input-referred      0 C                 70 C
 ==========================  ==================  ==================
-EEG, ten samples            0.32 to 7.01 uV     0.26 to 6.40 uV
-EEG release step            0.19 to 14.92 uV    0.001 to 11.6 uV
+EEG, ten samples            0.38 to 7.02 uV     0.22 to 5.28 uV
+EEG release step            0.20 to 14.7 uV     0.13 to 11.5 uV
+ECG, ten samples            0.11 to 7.89 uV     0.01 to 9.08 uV
 ==========================  ==================  ==================
 
-The release step of sample 10 at 0 C, 14.92 uV, is within 0.1 uV of its 15 uV
+The release step of sample 10 at 0 C, 14.7 uV, is within 0.3 uV of its 15 uV
 limit; a whole run on ddb169b, the same circuit with the benches' earlier
 release timing and time-step control, read 13.8 uV there. Not traced.
 
-In ECG, in the whole run on a clean clone of f122674 (every clock edge
-guarded), twelve of twenty offset runs (ten samples at 0 and 70 C) ended with
-the servo within 7.7 uV input-referred of the null that their own servo rate
-gives, and read 0.58 to 18.3 uV. Two of them miss 15 uV: sample 6 at 70 C
-reads 16.7 uV (2.5 uV from its null) and sample 10 at 0 C 18.3 uV (7.2 uV
-from its null), so the ECG offset row fails (``signoff/pending``). The other
-eight stood 11 to 39 uV from that null: the equilibrium search does not place
-every ECG sample at the servo's operating point, where the servo moves ten
-times slower than in EEG, so those eight figures (up to 39.0 uV) are not the
-circuit's offset.
+In ECG eighteen of the twenty runs ended within 3.2 uV input-referred of the
+null that their own settled servo rate gives. The offset bench reads that rate
+two servo chopper periods into each ECG run, past the divider's start
+transient, and runs an ECG window once more where it stands more than 4 uV
+from its null; sample 4 at 70 C still ended 10.1 uV from it after that, at
+1.30 uV (doc/failures/servo_null.rst).
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
 bench current, outp/outn held at vdd/2 by sources, servo phases from pulse

@@ -179,7 +179,18 @@ Fix
   temp=0 --at range_level=1``, 2026-12-26) it read 6.51 uV, 0.56 uV from its null, and
   samples 1 to 3, which did not need it, read as before.
 
-  The cost: in that run an ECG offset run took 266 to 489 s with eight runs at once.
+  In the whole run on 8af397b (2026-12-26; its benches are those of 1784f90) the ECG runs
+  read 0.11 to 7.89 uV at 0 C and 0.01 to 9.08 uV at 70 C, and eighteen of the twenty ended within 3.2 uV of their own null.
+  Three ran the second window: sample 4 at 0 C (15.40 uV before, 6.51 uV after, 0.56 uV from
+  its null), sample 2 at 70 C (-4.09 uV, 4.9 uV from the secant's null; then -9.08 uV, 0.43 uV
+  from its null) and sample 4 at 70 C (-6.50 uV; then -1.30 uV, which the secant had put at
+  its null but whose own rate puts it 10.1 uV away). So at 70 C the settled rates of two
+  windows of one sample can still disagree by about 0.25 mV/s, about 10 uV of null, for a
+  cause not traced; the largest figure the row can hide that way is sample 4 at 70 C, whose
+  null lies within 11.4 uV of zero by either window's rate.
+
+  The cost: the spec phase of that run took 2936 s, against 2628 s on ec1839c, and the
+  offset bench 223 core-minutes (136 in its ECG runs) against 186.
 
 What sets the ECG null
 ----------------------

@@ -37,7 +37,7 @@ slow for: ten-second spectra with 50 Hz interference and the 0.05 Hz step recove
 ## Results
 
 <!-- results: written by doc/make_tables.py, do not edit -->
-Figures from `signoff run` of every configuration on a clean clone of commit 4670df9, 2026-12-26 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
+Figures from `signoff run` of every configuration on a clean clone of commit 8af397b, 2026-12-26 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch samples | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -49,17 +49,17 @@ Figures from `signoff run` of every configuration on a clean clone of commit 467
 | high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04816 | 0.04462 | 0.04498 to 0.04499 |  | extracted core | met |
 | low-pass corner, EEG range (Hz) | 100 to 200 | 138.9 | 122 | 156 |  | extracted core | met |
 | low-pass corner, ECG range (Hz) | 150 to 300 | 207.6 | 182.4 | 233.3 |  | extracted core | met |
-| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3198 to 7.007; ss_cold temp=70 0.2644 to 6.4 | extracted core | met |
-| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.461 | 3.089 | 3.902 |  | extracted core | met |
+| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3814 to 7.018; ss_cold temp=70 0.2202 to 5.278 | extracted core | met |
+| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.447 | 3.087 | 3.874 |  | extracted core | met |
 | supply current with bias and clock drivers, mean over whole chopper cycles (uA) | at most 24 | 5.468 |  |  |  | extracted core | met |
 | phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.19 | 89.82 to 89.87 |  | extracted core | met |
 | phase margin of every common-mode loop (deg) | at least 55 | 68.07 to 180 | 70.15 to 180 | 65.82 to 180 |  | extracted core | met |
 | phase margin of the DC servo loop, both ranges (deg) | at least 55 | 88.98 to 89.73 | 88.69 to 89.71 | 84.65 to 89.31 |  | extracted core | met |
 | output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.925 | 9.865 | 4.839 |  | extracted core | met |
-| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3282 | 0.1918 | 0.4348 |  | extracted core | met |
+| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3274 | 0.1906 | 0.4461 |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient (dB) | 39 to 40.5 | 39.64 |  |  |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient, every corner (dB) | 39 to 40.5 | 39.64 | 39.52 | 39.72 |  | extracted core | met |
-| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.06383 | 0.08237 | 0.0721 |  | model against extraction | met |
+| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.06374 | 0.08214 | 0.06919 |  | model against extraction | met |
 | CMRR at 50 Hz on the model (dB) | at least 90 | 143.2 | 143.3 | 143.2 |  | model against extraction | met (stretch) |
 | self-checking bench failures around the model | at most 0 | 0 |  |  |  | RTL and gate level | met |
 | unknown outputs after reset | at most 0 | 0 |  |  |  | RTL and gate level | met |
@@ -71,13 +71,13 @@ Figures from `signoff run` of every configuration on a clean clone of commit 467
 | distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen loop-gain runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.001064 | 0.0003546 to 0.000822 | 9.568e-05 |  | extracted core | met |
-| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.879 | 1.891 | 4.221 |  | extracted core | met |
-| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01115 | 0.01404 | 0.02434 |  | extracted core | met |
-| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 3.039 | 0.05484 | 3.339 |  | extracted core | met |
-| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 1.989 to 21.75; ss_cold range_level=1 temp=70 3.653 to 31.74 | extracted core | open |
-| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.2595 to 7.071; ss_cold temp=70 0.3266 to 6.343 | extracted core | met |
-| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4555 to 3.3; ss_cold temp=70 0.6453 to 2.96 | extracted core | met |
-| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1853 to 14.92; ss_cold temp=70 0.001364 to 11.59 | extracted core | met |
+| distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.878 | 1.891 | 4.194 |  | extracted core | met |
+| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01153 | 0.01299 | 0.02138 |  | extracted core | met |
+| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 3.031 | 0.1366 | 3.509 |  | extracted core | met |
+| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.1144 to 7.889; ss_cold range_level=1 temp=70 0.005484 to 9.081 | extracted core | met |
+| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3241 to 7.078; ss_cold temp=70 0.1635 to 5.342 | extracted core | met |
+| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4408 to 3.279; ss_cold temp=70 0.6096 to 2.952 | extracted core | met |
+| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1963 to 14.72; ss_cold temp=70 0.1307 to 11.5 | extracted core | met |
 | EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4462 to 0.5561 | extracted core | met |
 | ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.03961 to 0.05316 | extracted core | met |
 | EEG high-pass corner at both ends of the supply range and of the temperature range, at every corner (Hz) | 0.35 to 0.65 | 0.4072 to 0.56 | 0.3576 to 0.4895 | 0.4629 to 0.6405 |  | extracted core | met |
@@ -85,36 +85,23 @@ Figures from `signoff run` of every configuration on a clean clone of commit 467
 | input-referred noise density of the extracted core at 10 kHz, choppers frozen, 10 kohm sources included (nV/rtHz) | at most 78 | 52.23 | 50.82 | 56.27 |  | extraction | met |
 <!-- end of results -->
 
-Two rows are open in `signoff/pending`. The ECG high-pass corner meets its window at the
+One row is open in `signoff/pending`. The ECG high-pass corner meets its window at the
 three corners and over the mismatch samples, but spreads 1.90 times over every corner and
 both ends of the supply and temperature ranges against the 1.86 that the window allows, and
-reads 33.4 mHz at ss, 70 C, 1.62 V (doc/highpass_spread.rst). In the ECG offset row, nine of
-the twenty runs ended with the servo within 7.7 uV input-referred of the null that their own
-servo rate gives and read 1.99 to 8.33 uV; the other eleven stood 8.4 to 41 uV from that null,
-because the equilibrium search does not place an ECG sample at its operating point, and their
-offsets (6.1 to 31.7 uV) are not the circuit's (doc/blocks/servo.rst, "Measured"). The offset
-rows run both ranges: the locked offset row, with its converter, ripple and release rows, in
-EEG, and the ECG row beside them. The largest EEG release step, 14.92 uV at 0 C (sample 10),
-is within 0.1 uV of its 15 uV limit.
+reads 33.4 mHz at ss, 70 C, 1.62 V (doc/highpass_spread.rst). The offset rows run both
+ranges: the locked offset row, with its converter, ripple and release rows, in EEG, and the
+ECG row beside them. In ECG every run read 0.01 to 9.08 uV, and eighteen of the twenty ended
+within 3.2 uV of the null that their own servo rate gives (doc/blocks/servo.rst, "Measured";
+doc/failures/servo_null.rst). The largest EEG release step, 14.7 uV at 0 C (sample 10), is
+within 0.3 uV of its 15 uV limit. This is the first table from runs in which every chopped
+bench carries the clock guard of benches/clock.inc (doc/failures/ci_time.rst).
 
-That run took 3611 s, and the whole `.ci/run` of commit ec1839c (same benches, documents
-changed) 3735 s (sign-off spec phase 2628 s, planted faults 1010 s), on this machine's 8
-cores, against a budget of 60 minutes: about 2 minutes over, which is open in
-`signoff/pending`. In the ec1839c run the offset bench cost most, 186 of the spec phase's
-roughly 350 core-minutes (210 to 310 s a run in EEG, 200 to 690 s in ECG, with all eight
-cores busy), then the model bench (about 60, two cores a run), the chopped bench (31), the
-loop-gain bench (24) and servo_hold (19). Why the runs before them went past CI's 7200 s, and
-what made them cheaper, is in doc/failures/ci_time.rst.
-
-The chopped runs of that table lost some clock edges to an ngspice breakpoint fault (8 of 140
-in one offset run, 51 of 600 in the chopped run at tt, with one servo phase of 15 periods); the
-benches now carry a clock guard that resolved every edge in the offset run it was tried on
-and moved that run's offset from 0.32 to 1.01 uV, so the table's chopped figures are those of
-runs with lost edges until a whole run with the guard replaces them (doc/failures/ci_time.rst).
-A whole run with the guard (commit f122674) gave the same chopped 40 Hz gains and EEG offsets
-of 0.26 to 7.02 uV, but its start-up readings found no point at 3 ms (fixed since in
-benches/startup.sp), and in ECG two samples whose servo stood within 7.7 uV of its null read
-16.7 and 18.3 uV, over the 15 uV limit (`signoff/pending`).
+That run took 3925 s (sign-off spec phase 2936 s, planted faults 894 s) on this
+machine's 8 cores, against a budget of 60 minutes, which is open in `signoff/pending`. The
+offset bench costs most, 223 core-minutes in that run (136 of them in its twenty ECG runs)
+against 186 in the run of ec1839c; its ECG search now reads the servo's rate after the
+divider's start transient (doc/failures/servo_null.rst). Why the runs before went past CI's 7200 s, and what made them
+cheaper, is in doc/failures/ci_time.rst.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
