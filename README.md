@@ -94,7 +94,11 @@ ECG row beside them. In ECG every run read 0.01 to 9.08 uV, and eighteen of the 
 within 3.2 uV of the null that their own servo rate gives (doc/blocks/servo.rst, "Measured";
 doc/failures/servo_null.rst). The largest EEG release step, 14.7 uV at 0 C (sample 10), is
 within 0.3 uV of its 15 uV limit. This is the first table from runs in which every chopped
-bench carries the clock guard of benches/clock.inc (doc/failures/ci_time.rst).
+bench carries the clock guard of benches/clock.inc (doc/failures/ci_time.rst). The guard
+resolved every edge in the offset run it was tried on, but no bench of that run checked that
+every clock edge got time points or that the servo divider counted 32; each chopped bench
+checks only that the reset synchroniser stayed released (`signoff/pending`,
+servo_divider_count).
 
 That run took 3925 s (sign-off spec phase 2936 s, planted faults 894 s) on this
 machine's 8 cores, against a budget of 60 minutes, which is open in `signoff/pending`. The
