@@ -87,8 +87,11 @@ The table above is from a whole ``.ci/run`` on a clean clone of commit 8af397b, 
 with every clock edge guarded, which also ran the model, the synthesised logic and its flow.
 One row is open (``signoff/pending``): the ECG high-pass corner at the ends of the supply and
 temperature ranges (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst). The ECG offset
-row is met: 0.11 to 9.08 uV over its twenty runs, eighteen of which ended within 3.2 uV of
-the null that their own servo rate gives (doc/blocks/servo.rst, "Measured").
+row is not shown met. Its twenty runs read 0.11 to 9.08 uV, eighteen of them within 3.2 uV of
+the null that their own servo rate gives (doc/blocks/servo.rst, "Measured"), but they start
+the servo's virtual grounds at the dump level, off their operating point, and with the
+virtual grounds started at their DC level a sample of another ten-sample draw fails the row
+at ss, 1.62 V, 70 C.
 
 Operation
 ---------
@@ -284,8 +287,9 @@ What is not verified
   (doc/highpass_spread.rst, ``signoff/pending``).
 - The offset rows start the servo's virtual grounds at the dump level, while a DC reading of
   the servo alone puts their common mode up to 14 mV below it, and 26 to 31 mV below in ECG at
-  70 C; no run waits out its relaxation of seconds, and what that start moves the offset
-  figures by was not measured (``signoff/pending``).
+  70 C. No run waits out its relaxation of seconds, so this start decides the ECG offset
+  figures, and with the virtual grounds started at their DC level the ECG offset row fails in
+  a sample of another ten-sample draw at ss, 1.62 V, 70 C (``signoff/pending``).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 

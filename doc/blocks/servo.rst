@@ -247,7 +247,10 @@ null that their own settled servo rate gives. The offset bench reads that rate
 two servo chopper periods into each ECG run, past the divider's start
 transient, and runs an ECG window once more where it stands more than 4 uV
 from its null; sample 4 at 70 C still ended 10.1 uV from it after that, at
-1.30 uV (doc/failures/servo_null.rst).
+1.30 uV (doc/failures/servo_null.rst). These figures do not show the ECG offset
+row met: the runs start the servo's virtual grounds at the dump level, off
+their operating point, and with the virtual grounds started at their DC level
+a sample of another ten-sample draw fails the row at ss, 1.62 V, 70 C.
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
 bench current, outp/outn held at vdd/2 by sources, servo phases from pulse

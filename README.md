@@ -74,7 +74,7 @@ Figures from `signoff run` of every configuration on a clean clone of commit 8af
 | distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.878 | 1.891 | 4.194 |  | extracted core | met |
 | movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01153 | 0.01299 | 0.02138 |  | extracted core | met |
 | input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 3.031 | 0.1366 | 3.509 |  | extracted core | met |
-| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.1144 to 7.889; ss_cold range_level=1 temp=70 0.005484 to 9.081 | extracted core | met |
+| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.1144 to 7.889; ss_cold range_level=1 temp=70 0.005484 to 9.081 | extracted core | not shown met (servo started off its operating point) |
 | offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3241 to 7.078; ss_cold temp=70 0.1635 to 5.342 | extracted core | met |
 | peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4408 to 3.279; ss_cold temp=70 0.6096 to 2.952 | extracted core | met |
 | input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1963 to 14.72; ss_cold temp=70 0.1307 to 11.5 | extracted core | met |
@@ -92,7 +92,10 @@ reads 33.4 mHz at ss, 70 C, 1.62 V (doc/highpass_spread.rst). The offset rows ru
 ranges: the locked offset row, with its converter, ripple and release rows, in EEG, and the
 ECG row beside them. In ECG every run read 0.01 to 9.08 uV, and eighteen of the twenty ended
 within 3.2 uV of the null that their own servo rate gives (doc/blocks/servo.rst, "Measured";
-doc/failures/servo_null.rst). The largest EEG release step, 14.7 uV at 0 C (sample 10), is
+doc/failures/servo_null.rst). That does not show the ECG offset row met: these runs start the
+servo's virtual grounds at the dump level, off their operating point, and with the virtual
+grounds started at their DC level a sample of another ten-sample draw fails the row at ss,
+1.62 V, 70 C. The largest EEG release step, 14.7 uV at 0 C (sample 10), is
 within 0.3 uV of its 15 uV limit. This is the first table from runs in which every chopped
 bench carries the clock guard of benches/clock.inc (doc/failures/ci_time.rst). The guard
 resolved every edge in the offset run it was tried on, but no bench of that run checked that
