@@ -48,24 +48,24 @@ alterparam ground_offset = $ground_zero
 * of seconds, 6 to 31 mV below the dump level (doc/failures/servo_null.rst), which no chopped
 * run waits out. Started at the dump level, they drift at several mV/s through every run, and
 * the divider's mismatch turns that into servo null. So a run with the clock held (its period
-* made 1000 s, steps of up to 20 s) takes them to their DC level, which the chopped runs then
-* start from, read against the dump level. In a scratch run of the offset deck's sample 1 at
-* ss, 1.62 V, ECG, the level read -24.4 mV at 70 C and -5.5 mV at 0 C, within 0.03 mV from
-* 100 s on, and at 0 C the other clock phase, held 300 s more, gave the same -5.5 mV.
+* made 1000 s, steps of up to 40 s) takes them to their DC level, read against the dump level,
+* which the chopped runs then start from. The servo output drifts to the null of the held
+* phase meanwhile, up to about 0.5 V, and the level moves with it by a few mV per V, so the
+* run lasts 400 s and the level must stand within 1 mV over its last 100 s.
 set dump_level = $&ground_now
 alterparam period = 1000
 reset
-tran 1 200 0 20
+tran 1 400 0 40
 let check_from = 1
-let check_to = 200
+let check_to = 400
 .include released_check.inc
 let last = length(time) - 1
 let ground_dc = (v(xdut.xservo.vgp)[last] + v(xdut.xservo.vgn)[last]) / 2 - v(xdut.xservo.dump)[last]
 let ground_settle = (v(xdut.xservo.vgp) + v(xdut.xservo.vgn)) / 2
-meas tran ground_late find ground_settle at = 150
+meas tran ground_late find ground_settle at = 300
 let ground_move = ground_settle[last] - ground_late
-if abs(ground_move) > 0.1m
-  echo Error: the virtual grounds' common mode still moved $&ground_move V from 150 to 200 s
+if abs(ground_move) > 1m
+  echo Error: the virtual grounds' common mode still moved $&ground_move V from 300 to 400 s
   quit
 end
 let ground_now = $dump_level + ground_dc

@@ -130,6 +130,8 @@ if range_now < $half_supply
   alterparam preset = 0
   alterparam settled = 0
   alterparam ground_offset = 0
+  * in reset the virtual grounds are tied to the dump level
+  alterparam servo_ground = $dump_level
   reset
   tran 0.5u 2.25m 0 2u
   let servo = (v(xdut.vsp) - v(xdut.vsn)) * 1000
