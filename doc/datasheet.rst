@@ -87,11 +87,12 @@ The table above is from a whole ``.ci/run`` on a clean clone of commit 8af397b, 
 with every clock edge guarded, which also ran the model, the synthesised logic and its flow.
 One row is open (``signoff/pending``): the ECG high-pass corner at the ends of the supply and
 temperature ranges (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst). The ECG offset
-row is not shown met. Its twenty runs read 0.11 to 9.08 uV, eighteen of them within 3.2 uV of
-the null that their own servo rate gives (doc/blocks/servo.rst, "Measured"), but they start
-the servo's virtual grounds at the dump level, off their operating point, and with the
-virtual grounds started at their DC level a sample of another ten-sample draw fails the row
-at ss, 1.62 V, 70 C.
+figures of that table are not shown met: their runs started the servo's virtual grounds at the
+dump level, off their operating point. With the virtual grounds at their DC level, the spec
+phase of a whole run on 7f2467a (stopped before its end, for time) read 0.10 to 10.92 uV at
+0 C and 0.30 to 14.82 uV at 70 C over samples 1 to 10 in ECG, and up to 19.16 uV over samples 11
+to 20 at 0 C (sample 20), so the ECG offset is not met over twenty samples
+(doc/failures/servo_null.rst, ``signoff/pending``).
 
 Operation
 ---------
@@ -285,11 +286,9 @@ What is not verified
 - The ECG high-pass corner misses its window at slow transistors, 70 C and 1.62 V (33.4 mHz);
   every other corner and end of the supply and temperature ranges meets it
   (doc/highpass_spread.rst, ``signoff/pending``).
-- The offset rows start the servo's virtual grounds at the dump level, while a DC reading of
-  the servo alone puts their common mode up to 14 mV below it, and 26 to 31 mV below in ECG at
-  70 C. No run waits out its relaxation of seconds, so this start decides the ECG offset
-  figures, and with the virtual grounds started at their DC level the ECG offset row fails in
-  a sample of another ten-sample draw at ss, 1.62 V, 70 C (``signoff/pending``).
+- The ECG offset holds over the ten samples that CI runs, but not over twenty: sample 20 at
+  0 C read 19.16 uV, 8.9 uV from its own null, with the servo's virtual grounds at their DC
+  level. Samples 11 to 20 do not fit CI's time and are open (``signoff/pending``).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 

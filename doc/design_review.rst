@@ -324,3 +324,9 @@ Later finding
      - Unit-matched servo source, chain and divider; EEG met, ECG open
        (doc/failures/highpass_supply_temperature.rst).
      - ``hp_eeg_supply_temp``, ``hp_ecg_supply_temp``.
+   * - 27
+     - The offset bench started the virtual grounds at the dump level, tens of mV off the
+       DC level that leakage sets, and the ECG figure followed that start.
+     - high
+     - A held-clock run finds that level first.
+     - ``offset_ecg``, ten samples; twenty are open in ``signoff/pending``.

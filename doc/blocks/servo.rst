@@ -247,10 +247,29 @@ null that their own settled servo rate gives. The offset bench reads that rate
 two servo chopper periods into each ECG run, past the divider's start
 transient, and runs an ECG window once more where it stands more than 4 uV
 from its null; sample 4 at 70 C still ended 10.1 uV from it after that, at
-1.30 uV (doc/failures/servo_null.rst). These figures do not show the ECG offset
-row met: the runs start the servo's virtual grounds at the dump level, off
-their operating point, and with the virtual grounds started at their DC level
-a sample of another ten-sample draw fails the row at ss, 1.62 V, 70 C.
+1.30 uV (doc/failures/servo_null.rst). These runs started the servo's virtual
+grounds at the dump level, off their operating point, so they do not show the
+ECG offset met.
+
+With the virtual grounds started at their DC level, found by a run with the
+clock held, the spec phase of a whole run on a clean clone of 7f2467a
+(2026-12-30, stopped before its end, for time) read:
+
+==========================  ==================  ==================
+Offset, input-referred      0 C                 70 C
+==========================  ==================  ==================
+EEG, ten samples            0.20 to 5.24 uV     0.01 to 5.28 uV
+EEG release step            at most 14.7 uV     at most 11.5 uV
+ECG, samples 1 to 10        0.10 to 10.92 uV    0.30 to 14.82 uV
+ECG, samples 11 to 20       1.64 to 19.16 uV    see below
+==========================  ==================  ==================
+
+Sample 20 at 0 C read 19.16 uV, 8.9 uV from the null that its own rate gives,
+so the ECG offset is not met over twenty samples. At 70 C only samples 12 and
+13 of the second ten finished (5.43 and 2.94 uV). The ECG null is mostly the
+integrator amplifier's offset as the divider carries it; a divider that halves
+it in a DC reading slows the ECG section's start threefold and was not taken
+(doc/failures/servo_null.rst).
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the
 bench current, outp/outn held at vdd/2 by sources, servo phases from pulse

@@ -220,3 +220,97 @@ What sets the ECG null
   which sets pm_cm, and that was not run. A 1/100 chain of nine units with a nine-stack
   shunt and a ten-unit series device lowered the ECG ratio at 0 C to -0.68 and raised it at
   70 C to -1.45.
+
+The virtual grounds started off their DC level
+----------------------------------------------
+
+Symptom
+  The offset bench started the servo's virtual grounds (xservo.vgp, vgn) at the dump level.
+  Their common mode is the servo's slowest state: nothing drives it, junction leakage pulls it
+  down and the divider's conductance to the dump level holds it, with a time constant of
+  seconds. Started at the dump level, it drifted down through every run, at about 5 mV/s in
+  ECG at 70 C, and the figure depended on that start. Sample 2 at ss, 1.62 V, 70 C, ECG read
+  9.08 uV from the dump level (``signoff sim signoff/dilvox.toml offset --corner ss_cold
+  --samples 2 --at temp=70 --at range_level=1`` on e47a961, 2026-12-30) and 0.68 uV with the
+  virtual grounds started at their DC level, 26.7 mV lower (the same command with the bench of
+  2cfdcf5).
+
+Cause
+  The two 1/100 chains carry the common mode's offset from the dump level as current, and
+  their mismatch turns part of it into a differential current that the Gm must cancel. So
+  each sample's null moves with the level at which the common mode stands, by several uV in
+  ECG at 70 C, where that level is 22 to 31 mV below the dump level.
+
+Fix
+  The search in benches/equilibrium_search.inc now starts with a run whose clock is held
+  (period 1000 s) for 400 s, in steps of up to 40 s, which takes the common mode to its DC
+  level. Every later run starts the virtual grounds there, apart by the amplifier's offset as
+  before. The servo output drifts to the null of the held phase during that run, up to about
+  0.5 V, and the level moves with it: in sample 15 at 70 C it read -37, -25, -33 and -30.5 mV
+  at 20, 50, 100 and 400 s and -30.3 mV at 1000 s (scratch run of that sample's deck). A first
+  version that ran 200 s and asked for 0.1 mV of stillness over its last 50 s stopped that
+  sample, so the run now lasts 400 s and the level must stand within 1 mV over its last
+  100 s. In the spec phase of the whole run on 7f2467a (below) the level read -4.2 to
+  -10.4 mV at 0 C and -22.0 to -30.5 mV at 70 C in ECG, -4.0 to -12.3 mV and -1.8 to
+  -12.0 mV in EEG, and in a run of the servo_hold bench -5.1, -9.5 and -7.6 mV at tt,
+  ss_cold and ff_hot (EEG). The release run starts in reset, where the virtual grounds are tied to the
+  dump level, and starts them there.
+
+The ECG null at the servo's operating point
+-------------------------------------------
+
+Symptom
+  With the virtual grounds started at their DC level, the spec phase of a whole ``.ci/run``
+  on a clean clone of 7f2467a (2026-12-30, stopped before its end for time) read the ECG
+  offset at ss, 1.62 V, 0 C as 0.10 to 10.92 uV over samples 1 to 10 and up to 19.16 uV over
+  samples 11 to 20: sample 18 read 14.57 uV and sample 20 19.16 uV, the latter 8.9 uV from the
+  null that its own rate gives after its second window. At 70 C samples 1 to 10 read 0.30 to
+  14.82 uV (sample 10) and samples 12 and 13 5.43 and 2.94 uV; the others had not finished. A run
+  of sample 15 at 70 C with the same bench read 6.21 uV. The EEG runs of the same
+  phase read 0.01 to 5.28 uV, with a release step of at most 14.7 uV.
+
+Cause
+  As "What sets the ECG null" above reads it, the ECG null is mostly the integrator
+  amplifier's offset as the divider carries it to the output. In ECG the virtual grounds see
+  the node n1 behind the series switch, and the Gm's current has to build the amplifier's
+  offset there, so the null per mV of offset goes as 1/(Gm times the transimpedance from the
+  Gm output to n1). That transimpedance is about half of what ep offers in EEG. The level of
+  the virtual grounds' common mode adds its own part through the chains' mismatch.
+
+Attempts
+  All read on the servo alone at DC, as in "What sets the ECG null", on twenty seeds at ss,
+  1.62 V with paired draws (each copy of the cell kept the draws of its unchanged devices;
+  scratch decks, not kept; their draws are not the bench's samples). The unchanged servo read
+  a null per amplifier offset of 1.83 at 70 C and 1.04 at 0 C in ECG, and at most 15.6 and
+  8.9 uV input-referred.
+
+  1. A wide series switch (11 units), a shunt of nine stacked units (9 copies each) and a chain
+     of nine units, which keeps 1/10 at each step and gives n1 about the transimpedance of ep
+     in EEG: 1.22 at 70 C and 0.69 at 0 C, at most 8.1 and 5.9 uV, with the split at 1/101.6
+     at 70 C (1/101.9 before). But the longer stacks slow the ECG section's start. In a
+     chopped run of the servo alone (ss, 0 C, outputs held 3 mV apart, seed 1) the servo's
+     rate over its first seven chopper periods read -1.91, -0.87, -0.66, -0.59, -0.56, -0.55
+     and -0.54 mV/s, against -1.00, -0.52, -0.50 and -0.50 for the unchanged servo. The ECG
+     search reads the rate over the third period, where this divider is still 0.12 mV/s off
+     its settled rate (about 5 uV of null), and waiting two periods more would add about
+     13 ms to each ECG run.
+     Its bench runs were stopped before any sample finished.
+  2. One chain of eleven units straight from ep, with no series switch or shunt: 1.07 at
+     70 C, at most 11.6 uV; its eleven-unit chain starts more slowly still. Not run chopped.
+  3. A one-unit shunt with the nine-unit chain: at most 13.3 uV at 70 C, and a chopped start
+     as slow as the first (-1.74, -0.78, -0.61, -0.55 and -0.52 mV/s), so the chain's length
+     sets the start transient.
+  4. Integrator loads of stacked l=20 units with up to twice the gate area: at most 15.2 to
+     18.1 uV at 70 C. One load moves the amplifier's offset by about 1 mV per mV and one pair
+     device by 1.00, and the pair holds a third to a half of the offset's variance, so new
+     loads alone cannot halve it. Their lower gm per area put the pole at the CMFB gate node
+     (cmn) at 10 to 29 kHz against 37 to 44 kHz, next to the CMFB loop's crossing near
+     17.5 kHz.
+
+State
+  Not mended. The first attempt halves the DC null, but its ECG runs would need longer rate
+  windows or a start of the ECG section at its chopped state, and its circuit has not been
+  through the benches. The ECG offset row runs the locked row's ten samples, because the
+  whole run with twenty at each temperature would have gone past CI's 7200 s; its ECG runs
+  took 10 to 16 minutes each on the eight busy cores. Samples 11 to 20 are open in
+  ``signoff/pending``.

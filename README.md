@@ -90,12 +90,14 @@ three corners and over the mismatch samples, but spreads 1.90 times over every c
 both ends of the supply and temperature ranges against the 1.86 that the window allows, and
 reads 33.4 mHz at ss, 70 C, 1.62 V (doc/highpass_spread.rst). The offset rows run both
 ranges: the locked offset row, with its converter, ripple and release rows, in EEG, and the
-ECG row beside them. In ECG every run read 0.01 to 9.08 uV, and eighteen of the twenty ended
-within 3.2 uV of the null that their own servo rate gives (doc/blocks/servo.rst, "Measured";
-doc/failures/servo_null.rst). That does not show the ECG offset row met: these runs start the
-servo's virtual grounds at the dump level, off their operating point, and with the virtual
-grounds started at their DC level a sample of another ten-sample draw fails the row at ss,
-1.62 V, 70 C. The largest EEG release step, 14.7 uV at 0 C (sample 10), is
+ECG row beside them. The ECG figures of that table are not shown met: their runs started the
+servo's virtual grounds at the dump level, off their operating point. The offset bench now
+starts them at their DC level. In the spec phase of a whole run on 7f2467a (stopped before
+its end, for time) the EEG runs read 0.01 to 5.28 uV, and the ECG runs read 0.10 to 10.92 uV
+at 0 C and 0.30 to 14.82 uV at 70 C over samples 1 to 10, which the ECG row holds. Over samples 11
+to 20 at 0 C, which that run added, sample 20 read 19.16 uV and sample 18 14.57 uV, so the
+ECG offset is not met over twenty samples; those samples are open in `signoff/pending`,
+because CI's time does not hold them (doc/failures/servo_null.rst). The largest EEG release step, 14.7 uV at 0 C (sample 10), is
 within 0.3 uV of its 15 uV limit. This is the first table from runs in which every chopped
 bench carries the clock guard of benches/clock.inc (doc/failures/ci_time.rst). The guard
 resolved every edge in the offset run it was tried on, but no bench of that run checked that
@@ -105,6 +107,8 @@ servo_divider_count).
 
 That run took 3925 s (sign-off spec phase 2936 s, planted faults 894 s) on this
 machine's 8 cores, against a budget of 60 minutes, which is open in `signoff/pending`. The
+run on 7f2467a, with twenty ECG offset samples at each temperature, had been running for
+126 minutes, still in its spec phase, when it was stopped. The
 offset bench costs most, 223 core-minutes in that run (136 of them in its twenty ECG runs)
 against 186 in the run of ec1839c; its ECG search now reads the servo's rate after the
 divider's start transient (doc/failures/servo_null.rst). Why the runs before went past CI's 7200 s, and what made them
