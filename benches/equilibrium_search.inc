@@ -60,8 +60,8 @@ let check_from = 1
 let check_to = 400
 .include released_check.inc
 let last = length(time) - 1
-let ground_dc = (v(xdut.xservo.vgp)[last] + v(xdut.xservo.vgn)[last]) / 2 - v(xdut.xservo.dump)[last]
 let ground_settle = (v(xdut.xservo.vgp) + v(xdut.xservo.vgn)) / 2
+let ground_dc = ground_settle[last] - v(xdut.xservo.dump)[last]
 meas tran ground_late find ground_settle at = 300
 let ground_move = ground_settle[last] - ground_late
 if abs(ground_move) > 1m
