@@ -8,7 +8,7 @@
 Vsig sigp cm sin(0 {amplitude} {tone} {t_release})
 
 .control
-tran 0.5u $&t_stop 0 2u
+tran 0.5u $&t_stop 0 5u
 .include levels.inc
 .include released_check.inc
 

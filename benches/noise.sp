@@ -60,7 +60,7 @@ end
 
 * supply current of a short chopped run, for the NEF
 alter @vclk[pulse] = [ 0 $supply_level 50u 1n 1n 49.999u 100u ]
-tran 0.5u 1.05m 0 2u
+tran 0.5u 1.05m 0 5u
 let check_from = 0.25m
 let check_to = 1.05m
 .include released_check.inc

@@ -7,10 +7,9 @@
 Vsig sigp cm dc {electrode_offset}
 
 .control
-set coarse_search = 1
 .include equilibrium_search.inc
 
-tran 0.5u 7.05m 0 2u
+tran 0.5u 7.05m 0 5u
 .include levels.inc
 .include stored_start.inc
 let check_from = 2 * 100u

@@ -17,7 +17,7 @@ Vsig sigp cm dc 0
 * at t_end, and a run ending there stopped a rounding step short of it, where a reading at
 * t_end found no point.
 let t_run = t_end + 1u
-tran 0.5u $&t_run 0 2u
+tran 0.5u $&t_run 0 5u
 .include levels.inc
 .include released_check.inc
 let out_cm = (v(outp) + v(outn)) / 2

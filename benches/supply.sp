@@ -6,7 +6,7 @@
 Vsig sigp cm dc 0
 
 .control
-tran 0.5u $&t_close 0 2u
+tran 0.5u $&t_close 0 5u
 .include levels.inc
 .include released_check.inc
 meas tran supply_mean avg i(vdd) from = $&t_open to = $&t_close

@@ -23,7 +23,7 @@ alterparam servo_ground = $&ground_now
 alterparam settled = $&settled_now
 alterparam preset = 0
 reset
-tran 0.5u $&t_close 0 2u
+tran 0.5u $&t_close 0 5u
 .include levels.inc
 .include released_check.inc
 

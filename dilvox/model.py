@@ -202,7 +202,7 @@ Vsig sigp cm sin(0 {{amplitude}} {{tone}} {{t_release}})
 
 .control
 set wr_singlescale
-tran 0.5u {stop:g} 0 2u
+tran 0.5u {stop:g} 0 5u
 .include {ROOT / 'benches' / 'levels.inc'}
 .include {ROOT / 'benches' / 'released_check.inc'}
 let half = v(vdd) / 2
