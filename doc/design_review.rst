@@ -280,24 +280,20 @@ findings.
      - Twenty ECG samples of 25 ms of chopped simulation each take CI from 114 to about
        132 minutes, beyond the 120 minutes of a landing.
      - high
-     - The offset bench's search drops its two coarse runs (the preset that zeroes the
-       output is within a mV of zero with no signal), its first fine run starts its
-       windows 0.3 ms earlier, and its second fine run covers half a servo chopper period
-       with the same servo phase in both runs' windows. The ECG runs leave out the release
-       run, whose row is held in EEG. A sample costs 12.3 ms (ECG) or 14.55 ms (EEG) in place
-       of 25.45 ms. A whole run with these benches still took longer than 120 minutes, so
-       every chopped run now uses ngspice's KLU solver, about a quarter faster. The shorter
-       search left four of the twenty ECG runs far from the servo's operating point, so the
-       ECG row is open (``signoff/pending``).
+     - The offset bench runs its first window at preset 0, with rate gain and slope from
+       one 1.6 ms run 20 mV of preset away, and runs the window once more at its own null
+       when it stands more than 4 uV from it. A sample costs 11.1 ms (EEG) or 12.05 ms
+       (ECG) of chopped simulation, plus one window when it runs again. The ECG runs leave
+       out the release run, whose row is held in EEG.
      - CI's whole run time; each offset run prints ``null_distance_uv``, the distance from
        the null that its search found.
    * - 25
-     - The measured run starts the Miller integrator at the first fine run's triangle,
-       not at the found preset's.
+     - The measured run starts the Miller integrator at another run's triangle, not at
+       its own preset's.
      - none
      - No change. The triangle is the sampled phase's deviation from the window's mean, set
-       by the chopped OTA offset and not by the servo preset, and the run starts at the
-       found null plus that deviation.
+       by the chopped OTA offset and not by the servo preset. The first window starts on
+       the preset run's triangle, and a second window at its null plus the first window's.
      - ``half_diff_uv`` of the offset bench.
 
 The reviewer also noted that a chopped integrator amplifier leaves its offset on the

@@ -36,12 +36,6 @@ TRANSISTORS = "extracted core"
 
 STATES = {"pass": "met", "fail": "unmet", "pending": "open", "waived": "open"}
 
-# Rows whose runs pass but do not show the row met, with the state the tables give them instead.
-# The ECG offset runs start the servo's virtual grounds at the dump level, off their operating
-# point, and that start decides the ECG figure (doc/failures/servo_null.rst).
-NOT_SHOWN = {"offset_ecg": "not shown met (servo started off its operating point)"}
-
-
 def rows_of(config):
     """The [[spec]] rows of a configuration with its included limits, in order."""
     text = (PROJECT / "signoff" / f"{config}.toml").read_text()
@@ -112,8 +106,6 @@ def table(root):
                 state += " (stretch)"
             else:
                 state = STATES.get(states.get(row["name"], ""), "not measured") if found else "not measured"
-                if state == "met" and row["name"] in NOT_SHOWN:
-                    state = NOT_SHOWN[row["name"]]
             unit = row.get("unit", "")
             lines.append([about + (f" ({unit})" if unit else ""), limit(row), *cells, "; ".join(samples),
                           SOURCES.get(bench, TRANSISTORS), state])

@@ -193,4 +193,7 @@ and the chopped 40 Hz gain falls. On a patched copy of the tree, ``signoff sim
 signoff/dilvox.toml model --corner tt --samples 0`` (2026-12-24, fit from 20 mHz) gave
 39.459 dB on the transistors against 39.715 dB on the model, so ``gain_error_db`` = 0.257 dB
 and the row failed. With the fit from 0.1 Hz the model reads about 0.01 dB lower at tt, which
-leaves about 0.25 dB; the patched tree has not been rerun since.
+leaves about 0.25 dB. In the faults phase of the whole run on 351dfde (2026-12-31) the patched
+copy read 0.247 dB at tt and 0.275 dB at ss_cold. The fault aims at the row model_gain_tt, the
+same limit at tt alone, because a fault reruns its row at every corner of that row, and the
+three corners of model_gain ran there in two waves of about 15 minutes.

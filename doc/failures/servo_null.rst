@@ -192,6 +192,10 @@ Fix
   The cost: the spec phase of that run took 2936 s, against 2628 s on ec1839c, and the
   offset bench 223 core-minutes (136 in its ECG runs) against 186.
 
+  This search, with its two coarse and two fine runs and the secant, was replaced for CI's
+  time by a first window at preset 0 that runs once more at its own null, in both ranges
+  (doc/failures/ci_time.rst, "The landing run of 724f6f5 over 7200 s").
+
 What sets the ECG null
 ----------------------
 
@@ -242,8 +246,8 @@ Cause
   ECG at 70 C, where that level is 22 to 31 mV below the dump level.
 
 Fix
-  The search in benches/equilibrium_search.inc now starts with a run whose clock is held
-  (period 1000 s) for 400 s, in steps of up to 40 s, which takes the common mode to its DC
+  The search now starts with a run whose clock is held (period 1000 s; now in
+  benches/ground_start.inc) for 400 s, in steps of up to 40 s, which takes the common mode to its DC
   level. Every later run starts the virtual grounds there, apart by the amplifier's offset as
   before. The servo output drifts to the null of the held phase during that run, up to about
   0.5 V, and the level moves with it: in sample 15 at 70 C it read -37, -25, -33 and -30.5 mV
