@@ -83,16 +83,15 @@ Figures
 
 .. include:: figures.rst
 
-The table above is from a whole ``.ci/run`` on a clean clone of commit 8af397b, the first
-with every clock edge guarded, which also ran the model, the synthesised logic and its flow.
-One row is open (``signoff/pending``): the ECG high-pass corner at the ends of the supply and
-temperature ranges (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst). The ECG offset
-figures of that table are not shown met: their runs started the servo's virtual grounds at the
-dump level, off their operating point. With the virtual grounds at their DC level, the spec
-phase of a whole run on 7f2467a (stopped before its end, for time) read 0.10 to 10.92 uV at
-0 C and 0.30 to 14.82 uV at 70 C over samples 1 to 10 in ECG, and up to 19.16 uV over samples 11
-to 20 at 0 C (sample 20), so the ECG offset is not met over twenty samples
-(doc/failures/servo_null.rst, ``signoff/pending``).
+The table above is from a whole ``.ci/run`` on a clean clone of the commit that it names,
+which also ran the model, the synthesised logic and its flow. One row is open
+(``signoff/pending``): the ECG high-pass corner at the ends of the supply and temperature ranges
+(33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst). Every offset run starts the servo's
+virtual grounds at their DC level and ends within 3.7 uV of the null that its own servo rate
+gives; the ECG offset row is met over its ten samples (at most 14.41 uV, sample 10 at ss,
+1.62 V, 70 C) but not shown met over twenty: a run on 7f2467a, with the former search, read
+sample 20 at 0 C at 19.16 uV, 8.9 uV from its own null (doc/failures/servo_null.rst,
+``signoff/pending``).
 
 Operation
 ---------
@@ -286,9 +285,10 @@ What is not verified
 - The ECG high-pass corner misses its window at slow transistors, 70 C and 1.62 V (33.4 mHz);
   every other corner and end of the supply and temperature ranges meets it
   (doc/highpass_spread.rst, ``signoff/pending``).
-- The ECG offset holds over the ten samples that CI runs, but not over twenty: sample 20 at
-  0 C read 19.16 uV, 8.9 uV from its own null, with the servo's virtual grounds at their DC
-  level. Samples 11 to 20 do not fit CI's time and are open (``signoff/pending``).
+- The ECG offset holds over the ten samples that CI runs (at most 14.41 uV in the run of
+  351dfde), but is not shown over twenty: in a run on 7f2467a, with the servo's virtual grounds
+  at their DC level and the former search, sample 20 at 0 C read 19.16 uV, 8.9 uV from its own
+  null. Samples 11 to 20 do not fit CI's time and are open (``signoff/pending``).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 

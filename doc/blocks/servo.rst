@@ -227,48 +227,34 @@ servo DC gain vs/vout, EEG, ECG (dB)           51.4, 45.0  49.9, 44.2  51.1, 41.
 servo_hold drift, 3 mV in (uV)                 3.04        0.05        3.34
 =============================================  ==========  ==========  ==========
 
-Over the offset samples of the whole run on a clean clone of 8af397b
-(2026-12-26; ss, 1.62 V, every clock edge guarded):
+Over the offset samples of the whole run on a clean clone of 351dfde
+(2026-12-31; ss, 1.62 V, every clock edge guarded, the servo's virtual grounds
+started at their DC level, found by a run with the clock held):
 
 ==========================  ==================  ==================
 Offset, input-referred      0 C                 70 C
 ==========================  ==================  ==================
-EEG, ten samples            0.38 to 7.02 uV     0.22 to 5.28 uV
-EEG release step            0.20 to 14.7 uV     0.13 to 11.5 uV
-ECG, ten samples            0.11 to 7.89 uV     0.01 to 9.08 uV
+EEG, ten samples            0.52 to 5.72 uV     0.78 to 9.10 uV
+EEG release step            0.19 to 14.74 uV    0.13 to 11.52 uV
+ECG, ten samples            0.89 to 10.45 uV    1.10 to 14.41 uV
 ==========================  ==================  ==================
 
-The release step of sample 10 at 0 C, 14.7 uV, is within 0.3 uV of its 15 uV
-limit; a whole run on ddb169b, the same circuit with the benches' earlier
-release timing and time-step control, read 13.8 uV there. Not traced.
+Each run's window stands at the null that its own servo rate gives: the
+offset bench runs a first window at preset 0, and once more at that null
+where the first stood more than 4 uV from it (ten of the forty runs). Every
+run ended within 3.7 uV input-referred of its null. The same run gave a
+servo_hold drift of 3.01, 0.26 and 3.48 uV at tt, ss_cold and ff_hot.
 
-In ECG eighteen of the twenty runs ended within 3.2 uV input-referred of the
-null that their own settled servo rate gives. The offset bench reads that rate
-two servo chopper periods into each ECG run, past the divider's start
-transient, and runs an ECG window once more where it stands more than 4 uV
-from its null; sample 4 at 70 C still ended 10.1 uV from it after that, at
-1.30 uV (doc/failures/servo_null.rst). These runs started the servo's virtual
-grounds at the dump level, off their operating point, so they do not show the
-ECG offset met.
+The release step of sample 10 at 0 C, 14.74 uV, is within 0.3 uV of its
+15 uV limit; a whole run on ddb169b, the same circuit with the benches'
+earlier release timing and time-step control, read 13.8 uV there. Not traced.
 
-With the virtual grounds started at their DC level, found by a run with the
-clock held, the spec phase of a whole run on a clean clone of 7f2467a
-(2026-12-30, stopped before its end, for time) read:
-
-==========================  ==================  ==================
-Offset, input-referred      0 C                 70 C
-==========================  ==================  ==================
-EEG, ten samples            0.20 to 5.24 uV     0.01 to 5.28 uV
-EEG release step            at most 14.7 uV     at most 11.5 uV
-ECG, samples 1 to 10        0.10 to 10.92 uV    0.30 to 14.82 uV
-ECG, samples 11 to 20       1.64 to 19.16 uV    see below
-==========================  ==================  ==================
-
-Sample 20 at 0 C read 19.16 uV, 8.9 uV from the null that its own rate gives,
-so the ECG offset is not met over twenty samples. At 70 C only samples 12 and
-13 of the second ten finished (5.43 and 2.94 uV). The ECG null is mostly the
-integrator amplifier's offset as the divider carries it; a divider that halves
-it in a DC reading slows the ECG section's start threefold and was not taken
+The ECG offset is not shown met over twenty samples: the spec phase of a run
+on 7f2467a (2026-12-30, stopped for time), with the former search, read
+sample 20 at 0 C at 19.16 uV, 8.9 uV from the null that its own rate gives,
+and sample 18 at 14.57 uV. The ECG null is mostly the integrator amplifier's
+offset as the divider carries it; a divider that halves it in a DC reading
+slows the ECG section's start threefold and was not taken
 (doc/failures/servo_null.rst).
 
 In a scratch run of the servo alone at ss_cold and 0 C (bias block on the

@@ -169,6 +169,10 @@ The landing run of 724f6f5 over 7200 s
   copy read 0.247 dB there, against 0.2), and the ECG offset row comes first among the
   project's own rows, with 70 C before 0 C, so that its long runs start first.
 
+  The whole ``.ci/run`` on a clean clone of 4d42471, with these two changes (2026-12-31, empty
+  HOME), took 5458 s: spec phase 4407 s, planted faults 868 s. Its figures equal those of the
+  run on 351dfde to the last digit printed; the one row added, model_gain_tt, read 0.0638 dB.
+
   In one ECG run at 70 C (sample 9, run alone), the first window took 9.8 Newton iterations
   per time point (98,118 over 10,017 points, 610 s), and its gain run 4.6 (6,232 over 1,357);
   the ECG runs at 0 C and the EEG runs at 70 C cost about half as much per ms. The cause was

@@ -37,7 +37,7 @@ slow for: ten-second spectra with 50 Hz interference and the 0.05 Hz step recove
 ## Results
 
 <!-- results: written by doc/make_tables.py, do not edit -->
-Figures from `signoff run` of every configuration on a clean clone of commit 8af397b, 2026-12-26 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
+Figures from `signoff run` of every configuration on a clean clone of commit 4d42471, 2026-12-31 (dilvox: SIGNOFF OPEN, dilvox_core: SIGNOFF PASS). Each cell is the worst value at that corner, or the span of the values there; the rows without a value are open items of `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch samples | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -49,35 +49,36 @@ Figures from `signoff run` of every configuration on a clean clone of commit 8af
 | high-pass corner, ECG range (Hz) | 0.035 to 0.065 | 0.04816 | 0.04462 | 0.04498 to 0.04499 |  | extracted core | met |
 | low-pass corner, EEG range (Hz) | 100 to 200 | 138.9 | 122 | 156 |  | extracted core | met |
 | low-pass corner, ECG range (Hz) | 150 to 300 | 207.6 | 182.4 | 233.3 |  | extracted core | met |
-| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3814 to 7.018; ss_cold temp=70 0.2202 to 5.278 | extracted core | met |
-| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.447 | 3.087 | 3.874 |  | extracted core | met |
+| residual offset magnitude, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold temp=0 0.5202 to 5.719; ss_cold temp=70 0.7833 to 9.098 | extracted core | met |
+| differential input impedance from the mean input current with 10 mV DC in (Mohm) | at least 3 | 3.446 | 3.095 | 3.87 |  | extracted core | met |
 | supply current with bias and clock drivers, mean over whole chopper cycles (uA) | at most 24 | 5.468 |  |  |  | extracted core | met |
 | phase margin of the amplifier loop, both ranges and both frozen phases (deg) | at least 55 | 89.99 to 90.06 | 90.15 to 90.19 | 89.82 to 89.87 |  | extracted core | met |
 | phase margin of every common-mode loop (deg) | at least 55 | 68.07 to 180 | 70.15 to 180 | 65.82 to 180 |  | extracted core | met |
 | phase margin of the DC servo loop, both ranges (deg) | at least 55 | 88.98 to 89.73 | 88.69 to 89.71 | 84.65 to 89.31 |  | extracted core | met |
-| output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.925 | 9.865 | 4.839 |  | extracted core | met |
-| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3274 | 0.1906 | 0.4461 |  | extracted core | met |
+| output common-mode error 3 ms after a supply ramp from 0 V (mV) | at most 50 | 1.925 | 9.869 | 4.837 |  | extracted core | met |
+| differential output magnitude 3 ms after a supply ramp from 0 V (mV) | at most 50 | 0.3312 | 0.1909 | 0.4662 |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient (dB) | 39 to 40.5 | 39.64 |  |  |  | extracted core | met |
 | gain at 40 Hz over one period, chopped transistor transient, every corner (dB) | 39 to 40.5 | 39.64 | 39.52 | 39.72 |  | extracted core | met |
-| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.06374 | 0.08214 | 0.06919 |  | model against extraction | met |
+| model 40 Hz gain against the chopped transistor transient at the same corner (dB) | at most 0.2 | 0.0638 | 0.08206 | 0.06929 |  | model against extraction | met |
 | CMRR at 50 Hz on the model (dB) | at least 90 | 143.2 | 143.3 | 143.2 |  | model against extraction | met (stretch) |
 | self-checking bench failures around the model | at most 0 | 0 |  |  |  | RTL and gate level | met |
 | unknown outputs after reset | at most 0 | 0 |  |  |  | RTL and gate level | met |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 |  |  |  | routed netlist | met |
 | worst setup slack, slow and fast corners (ns) | at least 0 | 8.531 |  |  |  | routed netlist | met |
 | worst hold slack, slow and fast corners (ns) | at least 0 | 0.1346 |  |  |  | routed netlist | met |
+| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.8924 to 10.45; ss_cold range_level=1 temp=70 1.097 to 14.41 | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen EEG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen ECG response runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen noise runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the worst switch gate from its rail in the frozen loop-gain runs (mV) | at most 50 | 2.138e-06 | 5.14e-07 | 3.412e-05 |  | extracted core | met |
 | distance of the OTA gates' common mode from vcmi in the frozen EEG response runs (mV) | at most 50 | 0.001064 | 0.0003546 to 0.000822 | 9.568e-05 |  | extracted core | met |
 | distance of the OTA gates' mean common mode from vcmi over the chopped run's window (mV) | at most 50 | 2.878 | 1.891 | 4.194 |  | extracted core | met |
-| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01153 | 0.01299 | 0.02138 |  | extracted core | met |
-| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 3.031 | 0.1366 | 3.509 |  | extracted core | met |
-| residual offset magnitude in the ECG range, untrimmed, input-referred, mean of 50 chopper cycles (uV) | at most 15 |  |  |  | ss_cold range_level=1 temp=0 0.1144 to 7.889; ss_cold range_level=1 temp=70 0.005484 to 9.081 | extracted core | not shown met (servo started off its operating point) |
-| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.3241 to 7.078; ss_cold temp=70 0.1635 to 5.342 | extracted core | met |
-| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4408 to 3.279; ss_cold temp=70 0.6096 to 2.952 | extracted core | met |
-| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1963 to 14.72; ss_cold temp=70 0.1307 to 11.5 | extracted core | met |
+| movement of the output across the input-impedance window, in per cent of its settled 1 V (%) | at most 2 | 0.01159 | 0.01297 | 0.02054 |  | extracted core | met |
+| input-referred output drift over 50 chopper cycles with DC input and the servo preset to cancel it (uV) | at most 15 | 3.008 | 0.2562 | 3.48 |  | extracted core | met |
+| offset read by a converter that averages two output samples half a chopper period apart (uV) | at most 15 |  |  |  | ss_cold temp=0 0.5785 to 5.673; ss_cold temp=70 0.7769 to 9.049 | extracted core | met |
+| peak-to-peak output ripple from the OTA's chopped offset over 50 chopper cycles, no signal (mV) | at most 10 |  |  |  | ss_cold temp=0 0.4607 to 3.263; ss_cold temp=70 0.6534 to 2.816 | extracted core | met |
+| input-referred step of the servo output over the 2 ms after release from reset, so the output starts within the offset limit (uV) | at most 15 |  |  |  | ss_cold temp=0 0.1934 to 14.74; ss_cold temp=70 0.129 to 11.52 | extracted core | met |
+| model 40 Hz gain against the chopped transistor transient at the typical corner alone (dB) | at most 0.2 | 0.0638 |  |  |  | model against extraction | met |
 | EEG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.35 to 0.65 |  |  |  | ff_hot 0.4462 to 0.5561 | extracted core | met |
 | ECG high-pass corner over mismatch samples, servo operating point included (Hz) | 0.035 to 0.065 |  |  |  | ff_hot 0.03961 to 0.05316 | extracted core | met |
 | EEG high-pass corner at both ends of the supply range and of the temperature range, at every corner (Hz) | 0.35 to 0.65 | 0.4072 to 0.56 | 0.3576 to 0.4895 | 0.4629 to 0.6405 |  | extracted core | met |
@@ -90,29 +91,26 @@ three corners and over the mismatch samples, but spreads 1.90 times over every c
 both ends of the supply and temperature ranges against the 1.86 that the window allows, and
 reads 33.4 mHz at ss, 70 C, 1.62 V (doc/highpass_spread.rst). The offset rows run both
 ranges: the locked offset row, with its converter, ripple and release rows, in EEG, and the
-ECG row beside them. The ECG figures of that table are not shown met: their runs started the
-servo's virtual grounds at the dump level, off their operating point. The offset bench now
-starts them at their DC level. In the spec phase of a whole run on 7f2467a (stopped before
-its end, for time) the EEG runs read 0.01 to 5.28 uV, and the ECG runs read 0.10 to 10.92 uV
-at 0 C and 0.30 to 14.82 uV at 70 C over samples 1 to 10, which the ECG row holds. Over samples 11
-to 20 at 0 C, which that run added, sample 20 read 19.16 uV and sample 18 14.57 uV, so the
-ECG offset is not met over twenty samples; those samples are open in `signoff/pending`,
-because CI's time does not hold them (doc/failures/servo_null.rst). The largest EEG release step, 14.7 uV at 0 C (sample 10), is
-within 0.3 uV of its 15 uV limit. This is the first table from runs in which every chopped
-bench carries the clock guard of benches/clock.inc (doc/failures/ci_time.rst). The guard
-resolved every edge in the offset run it was tried on, but no bench of that run checked that
-every clock edge got time points or that the servo divider counted 32; each chopped bench
-checks only that the reset synchroniser stayed released (`signoff/pending`,
-servo_divider_count).
+ECG row beside them. Every offset run starts the servo's virtual grounds at their DC level,
+found by a run with the clock held, and runs its window at the null that its own servo rate
+gives, once more where the first window stood more than 4 uV from it. In the table's run the
+EEG runs read 0.52 to 9.10 uV and the ECG runs 0.89 to 14.41 uV (sample 10 at ss, 1.62 V, 70 C), every run within 3.7 uV of its
+own null, so the ECG row is met over the ten samples that CI runs. It is not shown met over
+twenty: a run on 7f2467a, with the former search, read sample 20 at 0 C at 19.16 uV, 8.9 uV
+from its own null; samples 11 to 20 are open in `signoff/pending`, because CI's time does not
+hold them (doc/failures/servo_null.rst). The largest EEG release step, 14.74 uV at 0 C
+(sample 10), is within 0.3 uV of its 15 uV limit. Every chopped bench carries the clock guard
+of benches/clock.inc (doc/failures/ci_time.rst). The guard resolved every edge in the offset
+run it was tried on, but no bench checks that every clock edge got time points or that the
+servo divider counted 32; each chopped bench checks only that the reset synchroniser stayed
+released (`signoff/pending`, servo_divider_count).
 
-That run took 3925 s (sign-off spec phase 2936 s, planted faults 894 s) on this
-machine's 8 cores, against a budget of 60 minutes, which is open in `signoff/pending`. The
-run on 7f2467a, with twenty ECG offset samples at each temperature, had been running for
-126 minutes, still in its spec phase, when it was stopped. The
-offset bench costs most, 223 core-minutes in that run (136 of them in its twenty ECG runs)
-against 186 in the run of ec1839c; its ECG search now reads the servo's rate after the
-divider's start transient (doc/failures/servo_null.rst). Why the runs before went past CI's 7200 s, and what made them
-cheaper, is in doc/failures/ci_time.rst.
+The table's run, on 4d42471, took 5458 s on this machine's 8 cores (sign-off spec phase
+4407 s, planted faults 868 s), against the project's budget of 60 minutes, which is open in
+`signoff/pending`; its figures equal those of the run on 351dfde, the same benches, which took
+7301 s, past the 7200 s in which a landing run must end. The offset bench costs most: in that
+run, 23,030 of about 38,600 core-seconds of the spec phase. Why the runs went past CI's 7200 s, and what made
+them cheaper, is in doc/failures/ci_time.rst.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
 
