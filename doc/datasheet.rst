@@ -88,8 +88,8 @@ which also ran the model, the synthesised logic and its flow. One row is open
 (``signoff/pending``): the ECG high-pass corner at the ends of the supply and temperature ranges
 (33.4 mHz at ss, 70 C, 1.62 V; doc/highpass_spread.rst). Every offset run starts the servo's
 virtual grounds at their DC level and ends within 3.7 uV of the null that its own servo rate
-gives; the ECG offset row is met over its ten samples (at most 14.41 uV, sample 10 at ss,
-1.62 V, 70 C) but not shown met over twenty: a run on 7f2467a, with the former search, read
+gives; in that run the ECG offset row is met over its ten samples (at most 14.41 uV, sample
+10 at ss, 1.62 V, 70 C) but not shown met over twenty: a run on 7f2467a, with the former search, read
 sample 20 at 0 C at 19.16 uV, 8.9 uV from its own null (doc/failures/servo_null.rst,
 ``signoff/pending``).
 
@@ -289,6 +289,11 @@ What is not verified
   351dfde), but is not shown over twenty: in a run on 7f2467a, with the servo's virtual grounds
   at their DC level and the former search, sample 20 at 0 C read 19.16 uV, 8.9 uV from its own
   null. Samples 11 to 20 do not fit CI's time and are open (``signoff/pending``).
+- No bench checks that every clock edge of a chopped run got time points or that the servo
+  divider counted 32; each chopped bench checks only that the reset synchroniser stayed
+  released. The clock guard of benches/clock.inc resolved every edge in the one offset run
+  it was checked on, so the chopped figures of the tables, from the run they name, are not
+  shown to come from runs with every edge resolved (``signoff/pending``, servo_divider_count).
 - Figures in the prose of this page that name a run before the control logic was synthesised
   come from the hand-written logic netlist; the tables above are from the run they name.
 

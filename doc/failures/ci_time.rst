@@ -172,6 +172,7 @@ The landing run of 724f6f5 over 7200 s
   The whole ``.ci/run`` on a clean clone of 4d42471, with these two changes (2026-12-31, empty
   HOME), took 5458 s: spec phase 4407 s, planted faults 868 s. Its figures equal those of the
   run on 351dfde to the last digit printed; the one row added, model_gain_tt, read 0.0638 dB.
+  Its runs used about 34,100 core-seconds, 19,791 of them in the offset bench.
 
   In one ECG run at 70 C (sample 9, run alone), the first window took 9.8 Newton iterations
   per time point (98,118 over 10,017 points, 610 s), and its gain run 4.6 (6,232 over 1,357);

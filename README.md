@@ -108,8 +108,8 @@ released (`signoff/pending`, servo_divider_count).
 The table's run, on 4d42471, took 5458 s on this machine's 8 cores (sign-off spec phase
 4407 s, planted faults 868 s), against the project's budget of 60 minutes, which is open in
 `signoff/pending`; its figures equal those of the run on 351dfde, the same benches, which took
-7301 s, past the 7200 s in which a landing run must end. The offset bench costs most: in that
-run, 23,030 of about 38,600 core-seconds of the spec phase. Why the runs went past CI's 7200 s, and what made
+7301 s, past the 7200 s in which a landing run must end. The offset bench costs most: 19,791 of
+about 34,100 core-seconds of the table's spec phase, by its run folders' times. Why the runs went past CI's 7200 s, and what made
 them cheaper, is in doc/failures/ci_time.rst.
 
 ![EEG response at tt](doc/plots/response_eeg.png)
